@@ -1,0 +1,42 @@
+* band: whole vco, every band code at both ends of vtune, both modes
+.include ../spice/vco.spice
+.include pins.spice
+.include fixtures.spice
+
+.param band=0 code=7 vt=0.2
+ven en_drive 0 {vdd}
+ikick cp cn pulse(0 0.5m 0.2n 50p 50p 0.4n 1)
+
+.control
+set num_threads=1
+save v(cp) v(cn)
+foreach code 7 2
+  if $code = 7
+    set mode = high
+  else
+    set mode = low
+  end
+  foreach band 0 1 2 3 4 5 6 7
+    foreach vt 0.2 1.1
+      alterparam code=$code
+      alterparam band=$band
+      alterparam vt=$vt
+      reset
+      tran 5p 25n 0 5p
+      let t1 = -1
+      let t2 = -1
+      meas tran t1 when v(cp)=v(cn) rise=1 td=15n
+      meas tran t2 when v(cp)=v(cn) rise=21 td=15n
+      let f = 0
+      if t2 > t1
+        if t1 > 0
+          let f = 20/(t2 - t1)
+        end
+      end
+      echo "band_point $mode $band $vt $&f"
+      destroy
+    end
+  end
+end
+.endc
+.end

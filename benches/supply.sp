@@ -1,0 +1,27 @@
+* supply: mean vcc current of the macro in steady oscillation, band 7, both modes
+.include ../spice/vco.spice
+.include pins.spice
+.include fixtures.spice
+
+.param band=7 code=7 vt=0.65
+ven en_drive 0 {vdd}
+ikick cp cn pulse(0 0.5m 0.2n 50p 50p 0.4n 1)
+
+.control
+set num_threads=1
+save i(vvcc) v(cp) v(cn)
+foreach code 7 2
+  alterparam code=$code
+  reset
+  tran 5p 40n 0 5p
+  meas tran iavg avg i(vvcc) from=20n to=40n
+  let idd = -iavg*1e3
+  if $code = 7
+    echo "idd_high_ma = $&idd"
+  else
+    echo "idd_low_ma = $&idd"
+  end
+  destroy
+end
+.endc
+.end
