@@ -5,11 +5,10 @@
 
 .param band=0 code=7 vt=0.2
 ven en_drive 0 {vdd}
-ikick cp cn pulse(0 0.5m 0.2n 50p 50p 0.4n 1)
+ikick cp cn pulse(0 1m 0.2n 50p 50p 0.2n 1)
 
 .control
 set num_threads=1
-save v(cp) v(cn)
 foreach code 7 2
   if $code = 7
     set mode = high
@@ -22,6 +21,14 @@ foreach code 7 2
       alterparam band=$band
       alterparam vt=$vt
       reset
+
+      * the varicap well diode has vj = 0.1 V, which goes negative above about 45 C
+      * with the default temperature law and stops the transient, so it is held constant
+      foreach n 1 2 3 4 5 6
+        altermod xvco.xcore.xcvar$n:dsubw tlevc=1
+      end
+
+      save v(cp) v(cn)
       tran 5p 25n 0 5p
       let t1 = -1
       let t2 = -1

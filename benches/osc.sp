@@ -5,18 +5,22 @@
 
 .param band=4 code=7 vt=0.65
 ven en_drive 0 {vdd}
-ikick cp cn pulse(0 0.5m 0.2n 50p 50p 0.4n 1)
-.option method=gear
+ikick cp cn pulse(0 1m 0.2n 50p 50p 0.2n 1)
 
 .control
 set num_threads=1
-save v(outp) v(outn) v(cp) v(cn)
-let drive = vector(2)
-let ix = 0
 foreach code 7 2
   alterparam code=$code
   reset
-  tran 2p 40n
+
+  * the varicap well diode has vj = 0.1 V, which goes negative above about 45 C
+  * with the default temperature law and stops the transient, so it is held constant
+  foreach n 1 2 3 4 5 6
+    altermod xvco.xcore.xcvar$n:dsubw tlevc=1
+  end
+
+  save v(outp) v(outn) v(cp) v(cn)
+  tran 5p 40n 0 5p
   let vd = v(outp) - v(outn)
   meas tran dmax max vd from=30n to=40n
   meas tran dmin min vd from=30n to=40n
@@ -25,13 +29,15 @@ foreach code 7 2
   let mvpp = (dmax - dmin)*1e3
   let fghz = 10/(t2 - t1)/1e9
   echo "mode code $code drive $&mvpp mVpp carrier $&fghz GHz"
-  let drive[ix] = mvpp
-  let ix = ix + 1
+  set drive$code = "$&mvpp"
   destroy
 end
-let worst = drive[0]
-if drive[1] < worst
-  let worst = drive[1]
+
+let high = $drive7
+let low = $drive2
+let worst = high
+if low < high
+  let worst = low
 end
 echo "drive_mvpp = $&worst"
 .endc

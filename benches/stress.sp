@@ -5,21 +5,28 @@
 
 .param band=0 code=7 vt=1.1
 ven en_drive 0 {vdd}
-ikick cp cn pulse(0 0.5m 0.2n 50p 50p 0.4n 1)
+ikick cp cn pulse(0 1m 0.2n 50p 50p 0.2n 1)
 
 .control
 set num_threads=1
-save v(cp) v(cn) v(xvco.xmacro.e) v(xvco.xmacro.xcore.bp) v(xvco.xmacro.xcore.bn)
 set vce_worst = 0
 set vbc_worst = -1
 foreach band 0 7
   alterparam band=$band
   reset
+
+  * the varicap well diode has vj = 0.1 V, which goes negative above about 45 C
+  * with the default temperature law and stops the transient, so it is held constant
+  foreach n 1 2 3 4 5 6
+    altermod xvco.xcore.xcvar$n:dsubw tlevc=1
+  end
+
+  save v(cp) v(cn) v(xvco.e) v(xvco.xcore.base1) v(xvco.xcore.base2)
   tran 5p 50n 0 5p
-  let vce_p = v(cp) - v(xvco.xmacro.e)
-  let vce_n = v(cn) - v(xvco.xmacro.e)
-  let vbc_p = v(xvco.xmacro.xcore.bp) - v(cp)
-  let vbc_n = v(xvco.xmacro.xcore.bn) - v(cn)
+  let vce_p = v(cp) - v(xvco.e)
+  let vce_n = v(cn) - v(xvco.e)
+  let vbc_p = v(xvco.xcore.base1) - v(cp)
+  let vbc_n = v(xvco.xcore.base2) - v(cn)
   meas tran vce1 max vce_p from=35n to=50n
   meas tran vce2 max vce_n from=35n to=50n
   meas tran vbc1 max vbc_p from=35n to=50n

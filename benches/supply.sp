@@ -5,14 +5,21 @@
 
 .param band=7 code=7 vt=0.65
 ven en_drive 0 {vdd}
-ikick cp cn pulse(0 0.5m 0.2n 50p 50p 0.4n 1)
+ikick cp cn pulse(0 1m 0.2n 50p 50p 0.2n 1)
 
 .control
 set num_threads=1
-save i(vvcc) v(cp) v(cn)
 foreach code 7 2
   alterparam code=$code
   reset
+
+  * the varicap well diode has vj = 0.1 V, which goes negative above about 45 C
+  * with the default temperature law and stops the transient, so it is held constant
+  foreach n 1 2 3 4 5 6
+    altermod xvco.xcore.xcvar$n:dsubw tlevc=1
+  end
+
+  save i(vvcc)
   tran 5p 40n 0 5p
   meas tran iavg avg i(vvcc) from=20n to=40n
   let idd = -iavg*1e3

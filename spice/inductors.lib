@@ -4,7 +4,7 @@
 * rs and rp each carry half the loss, so Q peaks at q where omega l rs = rp / omega l
 .subckt ind_tank p n ct
 .param ltot=2.0n q=10 f0=2.44g
-.param rs='2*pi*f0*ltot/(2*q)' rp='2*q*2*pi*f0*ltot'
+.param rs='2*3.141592654*f0*ltot/(2*q)' rp='2*q*2*3.141592654*f0*ltot'
 lp p pm 'ltot/2'
 rsp pm ct 'rs/2'
 ln n nm 'ltot/2'
@@ -15,7 +15,7 @@ rpar p n 'rp'
 * emitter inductor of the tail, 2.8 nH, Q 5 at 4.88 GHz
 .subckt ind_rid a b
 .param l=2.8n q=5 f0=4.88g
-.param rs='2*pi*f0*l/(2*q)' rp='2*q*2*pi*f0*l'
+.param rs='2*3.141592654*f0*l/(2*q)' rp='2*q*2*3.141592654*f0*l'
 l1 a m 'l'
 rs1 m b 'rs'
 rpar a b 'rp'
