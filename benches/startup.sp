@@ -3,35 +3,39 @@
 .include pins.spice
 .include fixtures.spice
 
-.param band=7 code=2 vt=0.2 sigma=1u step=10p
+.param band=7 code=2 vt=0.2 sigma=1u
 ven en_drive 0 pulse(0 {vdd} 5n 100p 100p 1 2)
 iac cp cn dc 0 ac 1
 
-* tank noise: white gaussian current, seeded, sigma^2 = density / (2 step)
-inoise cp cn dc 0 trrandom(2 {step} 0 {sigma} 0)
+* tank noise, white and seeded, sigma^2 = density / (2 x 10 ps)
+inoise cp cn dc 0 trrandom(2 10p 0 {sigma} 0)
 
 .control
 set num_threads=1
-let boltzmann = 1.380649e-23
 foreach band 7 0
   alterparam band=$band
   alterparam sigma=1u
   reset
 
-  * tank resistance and noise with the core off, before the enable edge
+  * tank resistance and noise current density before the enable edge
   ac lin 201 2.0g 2.9g
   let zmag = mag(v(cp) - v(cn))
   let rp = vecmax(zmag)
   meas ac fres when zmag=rp
+  set rp_ohm = "$&rp"
+  set fres_hz = "$&fres"
   noise v(cp,cn) iac lin 201 2.0g 2.9g
-  setplot previous
-  let sv = onoise_spectrum
-  let density = vecmax(sv)^2 / rp^2
-  let sig = sqrt(density / (2 * 10p))
-  echo "tank band $band rp $&rp ohm fres $&fres Hz noise current $&density A2/Hz sigma $&sig A"
+  let density = vecmax(noise1.onoise_spectrum)^2 / $rp_ohm^2
+  let sig = sqrt(density / 20p)
+  echo "tank band $band rp $rp_ohm ohm at $fres_hz Hz, noise $&density A2/Hz, sigma $&sig A"
+  set sigma_a = "$&sig"
+  destroy all
 
-  alterparam sigma = $&sig
+  alterparam sigma=$sigma_a
   reset
+  foreach n 1 2 3 4 5 6
+    altermod xvco.xcore.xcvar$n:dsubw tlevc=1
+  end
   save v(cp) v(cn) v(en)
   tran 5p 400n 0 5p
   let vdiff = v(cp) - v(cn)
