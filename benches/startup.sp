@@ -37,7 +37,7 @@ foreach band 7 0
     altermod xvco.xcore.xcvar$n:dsubw tlevc=1
   end
   save v(cp) v(cn) v(en)
-  tran 5p 400n 0 5p
+  tran 10p 330n 0 10p
   let vdiff = v(cp) - v(cn)
   wrdata startup_b{$band}.dat vdiff v(en)
   destroy all
