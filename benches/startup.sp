@@ -16,18 +16,25 @@ foreach band 7 0
   alterparam band=$band
   alterparam sigma=1u
   reset
+  * the varicap well diode is held at constant vj, as in the other benches
+  foreach n 1 2 3 4 5 6
+    altermod xvco.xcore.xcvar$n:dsubw tlevc=1
+  end
 
   * tank resistance and noise current density before the enable edge
   ac lin 201 2.0g 2.9g
   let zmag = mag(v(cp) - v(cn))
   let rp = vecmax(zmag)
-  meas ac fres when zmag=rp
-  set rp_ohm = "$&rp"
-  set fres_hz = "$&fres"
+  if rp > 0
+    set rp_ohm = "$&rp"
+  else
+    echo "no tank resistance found in band $band"
+    quit 1
+  end
   noise v(cp,cn) iac lin 201 2.0g 2.9g
   let density = vecmax(noise1.onoise_spectrum)^2 / $rp_ohm^2
   let sig = sqrt(density / 20p)
-  echo "tank band $band rp $rp_ohm ohm at $fres_hz Hz, noise $&density A2/Hz, sigma $&sig A"
+  echo "tank band $band rp $rp_ohm ohm, noise $&density A2/Hz, sigma $&sig A"
   set sigma_a = "$&sig"
   destroy all
 
