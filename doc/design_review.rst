@@ -4,8 +4,7 @@ Design review
 The plan was reviewed before design work by reviewers who had no part in it and who had only the
 requirements and the plan. They worked concrete cases by hand and with small numeric models, and ran
 no circuit simulation. A second reading of the plan added cases SR1 and SR2. The table keeps each
-finding, the fix taken into the design, and the bench or test that covers it. Status is that of the
-last signoff run recorded in the README.
+finding, the fix taken into the design, and the bench or test that covers it.
 
 .. list-table::
    :header-rows: 1
@@ -104,3 +103,23 @@ last signoff run recorded in the README.
      - f_low_ghz is the higher of the two modes' lowest carriers, f_high_ghz the lower of their highest
        carriers.
      - benches/band_post.py and its tests, with unequal modes in both orders.
+
+Status
+------
+
+In the signoff run recorded in the README, every bench named above for DR1 to DR4, DR6, DR7, SR1
+and SR2 ran at the tt, slow and fast corners, and its rows were met on the schematic. The following
+stay open, and each is listed in signoff/pending:
+
+- DR1 and DR6: the rows vbc_peak, vce_peak, band_low, band_high and band_overlap are specified on the
+  extracted core, and the core is not drawn yet.
+- DR2: the crossing runs (slow and hot among them) have not been run.
+- DR5 and DR8: the model, and with it the rows model_swing, pn_high and pn_low, is not built yet.
+- DR9: the whole signoff run recorded in the README took 696 s of wall time and 69 minutes of CPU on 8 cores,
+  without the model and its faults.
+
+Two figures of the plan were changed in the design, and no limit depends on either. The band bank's
+Q when on is 30 at tt (24 at the slow corner) instead of 40, because a switch large enough for a Q
+of 40 raised R_p in band 7 and put the peak V_BC there at 0.499 V. The fixed tank capacitance is
+about 0.27 pF instead of 0.12 to 0.20 pF, which keeps the fast corner's lowest carrier below
+2.35 GHz with margin.

@@ -23,6 +23,13 @@ Bank Q against junction stress
    capacitance is set by a MIM pad across each switch, because a switch sized for Q alone would leave
    the off budget of about 1.05 pF unfilled.
 
+Start-up tank measure at the fast corner
+   The startup bench measured the tank's resonance with a meas of the peak itself, which found no
+   crossing at the fast corner and voided the run. Before that, its AC run at 85 C came before the
+   varicap fix and gave no tank resistance at all, and the run went on with an unset noise level.
+   The fix is applied before the AC run, the peak is taken with vecmax alone, and the deck stops
+   with an error when no tank resistance is found.
+
 Kick with an initial condition
    Kicking the tank with .ic on its nodes forced a large DC current through the tank inductor, and
    the fast-corner run failed at its first time point. The benches kick with a 1 mA, 200 ps current
@@ -47,6 +54,30 @@ Slow DAC wake-up
 Turnaround headroom
    A 4/1 um turnaround PMOS needed 1.08 V of source-gate voltage at tt, which leaves no headroom at
    the slow corner, where the hv PMOS threshold is about 0.85 V. The fingers were widened.
+
+Core current spread with mismatch
+   The first DAC and tail gave a peak forward V_BC of 0.446 V at tt, but with mismatch (row
+   vbc_mismatch, 10 samples) the spread was 30 mV sigma and one sample reached 0.506 V against the
+   0.5 V limit. Runs with mismatch on one block at a time showed that the core's own devices move
+   V_BC by 2 mV and the tail and DAC by 80 mV. The kit draws the npn area mismatch per instance,
+   whatever its Nx, so the ratio of a 12 Nx tail to one Nx 1 replica alone spread the tail current by
+   6.8% (sigma). The tail is now 12 instances of Nx 5 with a 26 Ohm emitter ballast bypassed at 2f0,
+   the replica 5 instances of Nx 1 with a matching emitter resistor, each DAC unit 4 instances with
+   0.2 V of emitter degeneration, and the PMOS mirror has 0.1 V of source degeneration. The spread of
+   the tail current fell to 1.3% and the worst sample to 0.458 V.
+
+RID tuning with a larger tail
+   A tail of 12 instances of Nx 10 brought 0.58 pF of base-emitter capacitance, more than the
+   resonant loop needs, and the low-mode suppression fell to 8.7 dB. The tail is Nx 60 in all and
+   its pad was cut to 0.29 pF.
+
+Body effect in the degenerated PMOS mirror
+   With the wells of the source-degenerated PMOS at vcc, the sum node lost 45 mV at the slow corner
+   and the DAC lost 2.5% of its current. The wells are tied to their own sources.
+
+Duplicate instance names
+   Two PMOS and NMOS instances of the DAC shared a name, which ngspice accepted for MOS devices but
+   refused for resistors. Every instance name is unique.
 
 Project and benches
 -------------------

@@ -24,7 +24,33 @@ prescaler.
 
 ## Results
 
-RESULTS_TABLE
+Figures from `signoff run signoff/vco.toml` of 2026-12-23 (verdict SIGNOFF OPEN), every one from the
+schematic netlists with estimated wire loads. No layout is drawn yet, so the rows that the
+specification holds on the extracted core are met on the schematic only. Corners: tt (1.5 V, 27 C),
+slow (ss, 1.35 V, -20 C, passives and HBT wcs) and fast (ff, 1.65 V, 85 C, passives and HBT bcs).
+
+| Row | Limit | tt | slow | fast | Status |
+|---|---|---|---|---|---|
+| lowest carrier, each mode (band_low) | 2.35 GHz max | 2.224 | 2.141 | 2.320 | met, schematic |
+| highest carrier, each mode (band_high) | 2.53 GHz min | 2.693 | 2.600 | 2.798 | met, schematic |
+| least adjacent-band overlap (band_overlap) | 1 MHz min | 35.7 | 29.4 | 42.5 | met, schematic |
+| start-up to within 10%, low mode (startup) | 300 ns max | 120.2 | 134.7 | 105.4 | met, schematic |
+| tail noise at 2f0 below plain tail, high mode | 12 dB min | 15.7 | 16.8 | 14.5 | met, schematic |
+| tail noise at 2f0 below plain tail, low mode | 8 dB min | 10.5 | 11.6 | 9.3 | met, schematic |
+| peak core V_CE, high mode (vce_peak) | 1.45 V max | 0.918 | 0.971 | 0.855 | met, schematic |
+| peak forward core V_BC, high mode (vbc_peak) | 0.5 V max | 0.449 | 0.437 | 0.474 | met, schematic |
+| V_BC with mismatch, 10 samples at tt (vbc_mismatch) | 0.5 V max | 0.458 worst | | | met, schematic |
+| supply current, high mode (idd_high) | 7.5 mA max | 4.26 | | | met, schematic |
+| supply current, low mode (idd_low) | 3.2 mA max | 1.93 | | | met, schematic |
+| prescaler drive, weaker mode (function_typ, function) | 300 mVpp min | 512 | 551 | 455 | met, schematic |
+| phase noise at 1 MHz, high mode (pn_high) | -112 dBc/Hz max | | | | not built (model) |
+| phase noise at 1 MHz, low mode (pn_low) | -102 dBc/Hz max | | | | not built (model) |
+| model swing against transistors (model_swing) | 15% max | | | | not built (model) |
+| stretch: phase noise, high mode | -116 dBc/Hz max | | | | not built (model) |
+
+The band, stress and startup benches run bands 0 and 7 where the worst case can lie in either,
+and the band edges are taken per mode, so that each mode covers the band on its own. What is not
+yet built is listed in signoff/pending, which CI prints.
 
 ## Ports
 
