@@ -85,7 +85,7 @@ signoff/pending with its reason.
 
 | Folder | Contents |
 |---|---|
-| cells/ | leaf schematics (xschem): vco_core, tail_rid, bias_dac, cml_buf |
+| cells/ | leaf schematics (xschem): vco_core and cml_buf are hand-written, bias_dac and tail_rid are written by cells/gen_sch.py |
 | spice/ | the top level (vco.spice) and the lumped inductor models (inductors.lib) |
 | benches/ | ngspice decks, bench fixtures and the measurement scripts run after the decks |
 | signoff/ | the sign-off configuration, the locked limits and the pending list |
