@@ -64,6 +64,20 @@ yet built is listed in signoff/pending, which CI prints.
 | iref | in | 25 uA into the pin | bias reference |
 | outp, outn | out | CML, about vcc - 0.15 V | prescaler drive |
 
+## Blocks
+
+| Block | Contents |
+|---|---|
+| vco_core | npn13G2 pair (Nx 4 each), MIM taps of 400 fF and 55 fF (n about 1.2), 4 kOhm rppd base bias from vcc, six sg13_hv_svaricap devices coupled through 4 pF per side with 5 kOhm gate bias, 0.21 pF trim cap, 3-bit bank of seven MIM units (0.095 pF step each) with 340 um sg13_hv_nmos switches and hv inverter drivers |
+| tail_rid | 12 npn13G2 of Nx 5 with a 26 Ohm ballast bypassed by 8 pF, 0.29 pF pad from base to emitter, 5 pF base decoupling behind 150 Ohm |
+| bias_dac | iref diode of 16 npn, unit branches of 4 npn with 0.2 V of emitter degeneration (1 + 1 + 2 + 4 units), source-degenerated hv PMOS turnaround with band fingers of 1/16, 1/8 and 1/4, replica of 5 npn, 25 uA buffer branch, en gating |
+| cml_buf | 15 fF coupling caps, 20 kOhm base bias, npn13G2 pair (Nx 1), 0.5 mA tail of two Nx 10, 600 Ohm rppd loads |
+| ind_tank, ind_rid | lumped models: 2.0 nH, Q 10 at 2.44 GHz, centre tap; 2.8 nH, Q 5 at 4.88 GHz |
+
+The bank's Q when on is 30 at tt, below the 40 of the plan, because a larger switch raised R_p in
+band 7 and with it the peak V_BC. In transient benches the well diode of the kit's varicap is held
+at constant junction potential (tlevc = 1), because its model stops the simulator above about 45 C.
+
 ## Running it
 
 The project needs `signoff` (the sign-off command, which judges every row of the specification),
@@ -89,7 +103,7 @@ signoff/pending with its reason.
 | spice/ | the top level (vco.spice) and the lumped inductor models (inductors.lib) |
 | benches/ | ngspice decks, bench fixtures and the measurement scripts run after the decks |
 | signoff/ | the sign-off configuration, the locked limits and the pending list |
-| model/ | the phase-noise model (not built yet) |
-| layout/ | the drawn core (not built yet) |
 | doc/ | design review table and design failure notes |
 | tests/ | tests of the measurement code, test inputs and planted faults |
+
+The phase-noise model (model/) and the drawn core (layout/) are not built yet.
