@@ -1,5 +1,6 @@
 * band: whole vco, every band code at both ends of vtune, both modes
 .include ../spice/vco.spice
+.include drive.spice
 .include pins.spice
 .include fixtures.spice
 

@@ -1,5 +1,6 @@
 * osc: whole vco into the prescaler input, band 4, vtune 0.65 V, both modes
 .include ../spice/vco.spice
+.include drive.spice
 .include pins.spice
 .include fixtures.spice
 

@@ -1,33 +1,12 @@
-* supplies, pin drive and loads shared by the whole-vco benches
-* the deck sets .param band, code and vt, and drives en itself
+* vtune drive and loads shared by the whole-vco benches, with drive.spice
+* the deck sets .param vt
 
-vvcc vcc 0 {vdd}
 vvccpre vccpre 0 {vdd}
-
-* codes from cmos levels through 200 ohm
-vband0 band0_drive 0 {vdd*(band-2*floor(band/2))}
-vband1 band1_drive 0 {vdd*(floor(band/2)-2*floor(band/4))}
-vband2 band2_drive 0 {vdd*floor(band/4)}
-rband0 band0_drive band0 200
-rband1 band1_drive band1 200
-rband2 band2_drive band2 200
-vbias0 bias0_drive 0 {vdd*(code-2*floor(code/2))}
-vbias1 bias1_drive 0 {vdd*(floor(code/2)-2*floor(code/4))}
-vbias2 bias2_drive 0 {vdd*floor(code/4)}
-rbias0 bias0_drive bias0 200
-rbias1 bias1_drive bias1 200
-rbias2 bias2_drive bias2 200
-ren en_drive en 200
 
 * loop filter at vtune
 vvtune vtune_drive 0 {vt}
 rvtune vtune_drive vtune 5k
 cvtune vtune 0 20p
-
-* reference from the pmu
-iiref 0 iref 25u
-riref iref 0 1meg
-ciref iref 0 2p
 
 xvco vcc 0 en bias0 bias1 bias2 band0 band1 band2 vtune iref outp outn cp cn vco_tank_nodes
 xpre outp outn vccpre 0 prescaler

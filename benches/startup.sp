@@ -1,5 +1,6 @@
 * startup: whole vco from the enable edge, low mode, vtune 0.2 V, bands 7 and 0
 .include ../spice/vco.spice
+.include drive.spice
 .include pins.spice
 .include fixtures.spice
 

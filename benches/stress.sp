@@ -1,5 +1,6 @@
 * stress: core junction peaks at code 7, vtune 1.1 V, bands 0 and 7
 .include ../spice/vco.spice
+.include drive.spice
 .include pins.spice
 .include fixtures.spice
 

@@ -1,5 +1,6 @@
 * supply: mean vcc current of the macro in steady oscillation, band 7, both modes
 .include ../spice/vco.spice
+.include drive.spice
 .include pins.spice
 .include fixtures.spice
 

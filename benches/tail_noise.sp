@@ -3,26 +3,12 @@
 .param code=7 band=0
 .param iplain=100u
 
-vvcc vcc 0 {vdd}
+.include drive.spice
 ven en_drive 0 {vdd}
-ren en_drive en 200
-vband0 band0_drive 0 {vdd*(band-2*floor(band/2))}
-vband1 band1_drive 0 {vdd*(floor(band/2)-2*floor(band/4))}
-vband2 band2_drive 0 {vdd*floor(band/4)}
-rband0 band0_drive band0 200
-rband1 band1_drive band1 200
-rband2 band2_drive band2 200
-vbias0 bias0_drive 0 {vdd*(code-2*floor(code/2))}
-vbias1 bias1_drive 0 {vdd*(floor(code/2)-2*floor(code/4))}
-vbias2 bias2_drive 0 {vdd*floor(code/4)}
-rbias0 bias0_drive bias0 200
-rbias1 bias1_drive bias1 200
-rbias2 bias2_drive bias2 200
 
-* reference from the pmu
-iiref 0 iref dc 25u ac 1
-riref iref 0 1meg
-ciref iref 0 2p
+* .noise needs an input source; only the output noise is used
+vnoise_in noise_in 0 dc 0 ac 1
+rnoise_in noise_in 0 1k
 
 xdac vcc 0 iref en bias0 bias1 bias2 band0 band1 band2 tbias bbias bias_dac
 * buffer tail unit on bbias
@@ -110,7 +96,7 @@ foreach code 7 2
       let worst[mode] = -1e3
     end
 
-    noise v(nrid) iiref lin 3 4.70g 5.06g
+    noise v(nrid) vnoise_in lin 3 4.70g 5.06g
     setplot previous
     let k = 0
     while k < 3
@@ -118,7 +104,7 @@ foreach code 7 2
       let fghz[k] = frequency[k]/1e9
       let k = k + 1
     end
-    noise v(nplain) iiref lin 3 4.70g 5.06g
+    noise v(nplain) vnoise_in lin 3 4.70g 5.06g
     setplot previous
     let k = 0
     while k < 3
@@ -148,11 +134,11 @@ foreach code 7 2
     * element contributions at mid band, A/sqrt(Hz) at the collector
     if $band = 0
       echo "elements of the rid tail, code $code band $band at 4.88 GHz"
-      noise v(nrid) iiref lin 1 4.88g 4.88g 1
+      noise v(nrid) vnoise_in lin 1 4.88g 4.88g 1
       print all
       destroy all
       echo "elements of the plain tail, code $code band $band at 4.88 GHz"
-      noise v(nplain) iiref lin 1 4.88g 4.88g 1
+      noise v(nplain) vnoise_in lin 1 4.88g 4.88g 1
       print all
       * the plain tail's filter is the kit's rppd, whose noise must show
       let rnoise = onoise_n.xplain.xf.nr1
