@@ -115,11 +115,11 @@ stay open, and each is listed in signoff/pending:
   extracted core, and the core is not drawn yet.
 - DR2: the crossing runs (slow and hot among them) have not been run.
 - DR5 and DR8: the model, and with it the rows model_swing, pn_high and pn_low, is not built yet.
-- DR9: the whole signoff run recorded in the README took 696 s of wall time and 69 minutes of CPU on 8 cores,
-  without the model and its faults.
+- DR9: the whole signoff run of .ci/run on a fresh clone took 700 to 840 s of wall time and 69 to
+  83 minutes of CPU on 8 cores, without the model and its faults.
 
-Two figures of the plan were changed in the design, and no limit depends on either. The band bank's
-Q when on is 30 at tt (24 at the slow corner) instead of 40, because a switch large enough for a Q
-of 40 raised R_p in band 7 and put the peak V_BC there at 0.499 V. The fixed tank capacitance is
+Two figures of the plan were changed in the design, and no limit depends on either. In core-only AC runs of
+the schematic, the band bank's Q when on is 30 at tt (24 at the slow corner) instead of 40, because a switch large enough for a Q
+of 40 raised R_p in band 7 and put the peak V_BC there at 0.499 V. The fixed tank capacitance in those runs is
 about 0.27 pF instead of 0.12 to 0.20 pF, which keeps the fast corner's lowest carrier below
 2.35 GHz with margin.

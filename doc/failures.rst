@@ -1,8 +1,10 @@
 Design failures
 ===============
 
-Each entry gives what failed, its cause and its fix. Rows of the specification that are missed are
-listed with their attempts.
+Each entry gives what failed, its cause and its fix. Figures come from runs of the schematic
+netlists: the signoff benches where a bench is named, otherwise block decks run outside signoff with
+the kit's corner models. No row of the specification is missed in the last signoff run, so no row
+has recorded attempts.
 
 Core and tank
 -------------
@@ -16,10 +18,11 @@ Varicap transients above 45 C
    the tank is not changed.
 
 Bank Q against junction stress
-   A 470 um bank switch gave an on Q of 41 but raised R_p in band 7 to 241 Ohm, so that I R_p in band
+   In core-only AC and transient runs of the schematic with an ideal tail current, a 470 um bank
+   switch gave an on Q of 41 but raised R_p in band 7 to 241 Ohm, so that I R_p in band
    7 was 12% above band 0 at the fast corner and the peak forward V_BC in band 7 at vtune 1.1 V
    reached 0.499 V. The switch was cut to 340 um (on Q of 30 at tt, 24 at the slow corner), which
-   brings R_p in band 7 to 225 to 230 Ohm and V_BC there to 0.476 V in a core-only run. The bank's off
+   brings R_p in band 7 to 225 to 230 Ohm and V_BC there to 0.476 V in the same runs. The bank's off
    capacitance is set by a MIM pad across each switch, because a switch sized for Q alone would leave
    the off budget of about 1.05 pF unfilled.
 
@@ -39,7 +42,7 @@ Bias DAC and tail
 -----------------
 
 DAC current budget
-   Unit branches of 25 uA would have drawn 0.54 mA in high mode at band 7 against the 0.4 mA budget.
+   In DC runs of the DAC schematic, unit branches of 25 uA would have drawn 0.54 mA in high mode at band 7 against the 0.4 mA budget.
    The units are 6.25 uA with a gain of 4 in the PMOS turnaround, which draws 0.368 mA at tt.
 
 Band fingers behind one pass gate
@@ -56,19 +59,20 @@ Turnaround headroom
    the slow corner, where the hv PMOS threshold is about 0.85 V. The fingers were widened.
 
 Core current spread with mismatch
-   The first DAC and tail gave a peak forward V_BC of 0.446 V at tt, but with mismatch (row
-   vbc_mismatch, 10 samples) the spread was 30 mV sigma and one sample reached 0.506 V against the
-   0.5 V limit. Runs with mismatch on one block at a time showed that the core's own devices move
+   With the first DAC and tail, the stress bench (signoff sim at tt, schematic) gave a peak forward
+   V_BC of 0.446 V, but with mismatch (row vbc_mismatch, 10 samples) the spread was 30 mV sigma and one sample reached 0.506 V against the
+   0.5 V limit. Stress-deck runs with mismatch on one block at a time showed that the core's own devices move
    V_BC by 2 mV and the tail and DAC by 80 mV. The kit draws the npn area mismatch per instance,
    whatever its Nx, so the ratio of a 12 Nx tail to one Nx 1 replica alone spread the tail current by
-   6.8% (sigma). The tail is now 12 instances of Nx 5 with a 26 Ohm emitter ballast bypassed at 2f0,
+   6.8% (sigma, DC runs over 120 seeds). The tail is now 12 instances of Nx 5 with a 26 Ohm emitter ballast bypassed at 2f0,
    the replica 5 instances of Nx 1 with a matching emitter resistor, each DAC unit 4 instances with
    0.2 V of emitter degeneration, and the PMOS mirror has 0.1 V of source degeneration. The spread of
-   the tail current fell to 1.3% and the worst sample to 0.458 V.
+   the tail current fell to 1.3% in the same DC runs, and the worst sample of the stress bench to
+   0.458 V.
 
 RID tuning with a larger tail
    A tail of 12 instances of Nx 10 brought 0.58 pF of base-emitter capacitance, more than the
-   resonant loop needs, and the low-mode suppression fell to 8.7 dB. The tail is Nx 60 in all and
+   resonant loop needs, and the low-mode suppression of the tail_noise bench fell to 8.7 dB. The tail is Nx 60 in all and
    its pad was cut to 0.29 pF.
 
 Body effect in the degenerated PMOS mirror
@@ -94,3 +98,9 @@ pi in .param
 Net named le in control expressions
    ngspice reads le as the less-or-equal operator, so v(le) is a syntax error in .control. The tail
    noise bench names that net emit.
+
+Verdict line in CI
+   The first .ci/run on a fresh clone compared the last line of the signoff log with the bare words
+   SIGNOFF OPEN, but signoff follows them with the design name and a summary, so a good run was
+   reported as failed. CI now takes a verdict that starts with SIGNOFF PASS or SIGNOFF OPEN, and
+   only together with an exit code of 0.

@@ -74,7 +74,7 @@ yet built is listed in signoff/pending, which CI prints.
 | cml_buf | 15 fF coupling caps, 20 kOhm base bias, npn13G2 pair (Nx 1), 0.5 mA tail of two Nx 10, 600 Ohm rppd loads |
 | ind_tank, ind_rid | lumped models: 2.0 nH, Q 10 at 2.44 GHz, centre tap; 2.8 nH, Q 5 at 4.88 GHz |
 
-The bank's Q when on is 30 at tt, below the 40 of the plan, because a larger switch raised R_p in
+The bank's Q when on is 30 at tt in a core-only AC run of the schematic, below the 40 of the plan, because a larger switch raised R_p in
 band 7 and with it the peak V_BC. In transient benches the well diode of the kit's varicap is held
 at constant junction potential (tlevc = 1), because its model stops the simulator above about 45 C.
 
