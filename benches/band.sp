@@ -31,6 +31,7 @@ foreach code 7 2
 
       save v(cp) v(cn)
       tran 5p 25n 0 5p
+      let vdiff = v(cp) - v(cn)
       let t1 = -1
       let t2 = -1
       meas tran t1 when v(cp)=v(cn) rise=1 td=15n
@@ -41,7 +42,10 @@ foreach code 7 2
           let f = 20/(t2 - t1)
         end
       end
-      echo "band_point $mode $band $vt $&f"
+      meas tran vmax max vdiff from=15n to=25n
+      meas tran vmin min vdiff from=15n to=25n
+      let vpp = vmax - vmin
+      echo "band_point $mode $band $vt $&f $&vpp"
       destroy
     end
   end

@@ -19,6 +19,7 @@ rbias2 bias2_drive bias2 200
 ren en_drive en 200
 
 * reference from the pmu
-iiref 0 iref 25u
+.param iref_scale=1
+iiref 0 iref {25u*iref_scale}
 riref iref 0 1meg
 ciref iref 0 2p

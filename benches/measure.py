@@ -14,6 +14,10 @@ MIN_ENABLE_V = 0.1
 MIN_SWING_V = 0.01
 MAX_DRIFT = 0.025
 
+# a dead tank rings down from the kick to below 1 mVpp by 15 ns, and the weakest
+# live point (low mode, still growing) swings about 0.3 Vpp from 15 to 25 ns
+BAND_SWING_FLOOR_VPP = 0.1
+
 
 class MeasureError(Exception):
     pass
@@ -50,14 +54,15 @@ def parse_number(text, what, line):
 
 def parse_band_points(text):
     points = {}
+    swings = {}
     for line in text.splitlines():
         fields = line.split()
         if not fields or fields[0] != "band_point":
             continue
         line = line.strip()
-        if len(fields) != 5:
+        if len(fields) != 6:
             raise MeasureError(f"garbled band_point line: {line}")
-        _, mode, band_text, vtune_text, freq_text = fields
+        _, mode, band_text, vtune_text, freq_text, swing_text = fields
 
         if mode not in MODES:
             raise MeasureError(f"unknown mode {mode!r} in: {line}")
@@ -73,11 +78,13 @@ def parse_band_points(text):
         freq = parse_number(freq_text, "frequency", line)
         if freq <= 0:
             raise MeasureError(f"frequency is not positive in: {line}")
+        swing = parse_number(swing_text, "swing", line)
 
         key = (mode, band, vtune)
         if key in points:
             raise MeasureError(f"duplicated point {mode} band {band} vtune {vtune}")
         points[key] = freq
+        swings[key] = swing
 
     missing = [(m, b, v) for m in MODES for b in BANDS for v in VTUNES
                if (m, b, v) not in points]
@@ -85,7 +92,13 @@ def parse_band_points(text):
         listed = ", ".join(f"{m} {b} {v}" for m, b, v in missing[:6])
         more = " ..." if len(missing) > 6 else ""
         raise MeasureError(f"{len(missing)} of 32 band points missing: {listed}{more}")
-    return points
+
+    # a ring-down still has zero crossings, so a dead tank would read as a carrier
+    dead = [(k, v) for k, v in swings.items() if not v >= BAND_SWING_FLOOR_VPP]
+    if dead:
+        listed = ", ".join(f"{m} {b} {v} at {1e3 * s:.3g} mVpp" for (m, b, v), s in dead[:6])
+        raise MeasureError(f"{len(dead)} band points swing below {BAND_SWING_FLOOR_VPP} Vpp: {listed}")
+    return points, swings
 
 
 def band_summary(points):

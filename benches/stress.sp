@@ -1,4 +1,4 @@
-* stress: core junction peaks at code 7, vtune 1.1 V, bands 0 and 7
+* stress: core junction peaks and tail headroom at code 7, vtune 1.1 V, bands 0 and 7
 .include ../spice/vco.spice
 .include drive.spice
 .include pins.spice
@@ -12,6 +12,7 @@ ikick cp cn pulse(0 1m 0.2n 50p 50p 0.2n 1)
 set num_threads=1
 set vce_worst = 0
 set vbc_worst = -1
+set tail_least = 10
 foreach band 0 7
   alterparam band=$band
   reset
@@ -22,7 +23,7 @@ foreach band 0 7
     altermod xvco.xcore.xcvar$n:dsubw tlevc=1
   end
 
-  save v(cp) v(cn) v(xvco.e) v(xvco.xcore.base1) v(xvco.xcore.base2)
+  save v(cp) v(cn) v(xvco.e) v(xvco.xcore.base1) v(xvco.xcore.base2) v(xvco.xtail.te)
   tran 5p 50n 0 5p
   let vce_p = v(cp) - v(xvco.e)
   let vce_n = v(cn) - v(xvco.e)
@@ -34,7 +35,14 @@ foreach band 0 7
   meas tran vbc2 max vbc_n from=35n to=50n
   let vce = max(vce1, vce2)
   let vbc = max(vbc1, vbc2)
-  echo "peak band $band vce $&vce V vbc $&vbc V"
+
+  * tail headroom, including the 2f0 dip of the common emitter
+  let vce_tail = v(xvco.e) - v(xvco.xtail.te)
+  meas tran tail_vce min vce_tail from=35n to=50n
+  echo "peak band $band vce $&vce V vbc $&vbc V least tail vce $&tail_vce V"
+  if tail_vce < $tail_least
+    set tail_least = $&tail_vce
+  end
   if vce > $vce_worst
     set vce_worst = $&vce
   end
@@ -45,5 +53,6 @@ foreach band 0 7
 end
 echo "vce_peak_v = $vce_worst"
 echo "vbc_peak_v = $vbc_worst"
+echo "tail_vce_min_v = $tail_least"
 .endc
 .end

@@ -1,7 +1,7 @@
-* tail_noise: rid tail against an undegenerated tail at equal current, collector noise at 2f0
+* tail_noise: rid tail against the same tail cell with its emitter at vss, collector noise at 2f0
 
 .param code=7 band=0
-.param iplain=100u
+.param itrim=25u
 
 .include drive.spice
 ven en_drive 0 {vdd}
@@ -23,22 +23,18 @@ vsense hold col 0
 * .noise takes a voltage output, so the collector current is read as 1 V per A
 hsense nrid 0 vsense 1
 
-* undegenerated tail on its own replica, equal filter and decoupling
-.subckt tail_plain c b vss
-xq1 c bf vss vss npn13G2 Nx=4
-xq2 c bf vss vss npn13G2 Nx=4
-xq3 c bf vss vss npn13G2 Nx=4
-xf b bf vss rppd w=2e-6 l=0.9e-6 m=1 b=0
-xd bf vss cap_cmim w=57.7e-6 l=57.7e-6 m=1
-.ends tail_plain
-
-iplain vcc pbias {iplain}
-xrep pbias prep 0 0 npn13G2 Nx=1
-xrepb pbias prep 0 rppd w=1e-6 l=6.69e-6 m=1 b=0
-xplain pcol pbias 0 tail_plain
-vpcol phold 0 {vdd-0.9}
-vpsense phold pcol 0
-hpsense nplain 0 vpsense 1
+* reference: the same cell with its emitter at vss, on a dac of its own
+* whose iref is trimmed until the collector currents agree
+iiref_ref 0 iref_ref {itrim}
+riref_ref iref_ref 0 1meg
+ciref_ref iref_ref 0 2p
+xdac_ref vcc 0 iref_ref en bias0 bias1 bias2 band0 band1 band2 tbias_ref bbias_ref bias_dac
+xbuf_ref bcol_ref bbias_ref 0 0 npn13G2 Nx=1
+vbcol_ref bcol_ref 0 {vdd-0.2}
+xref col_ref 0 tbias_ref 0 tail_rid
+vcol_ref hold_ref 0 {vdd-0.9}
+vsense_ref hold_ref col_ref 0
+hsense_ref nref 0 vsense_ref 1
 
 .control
 set num_threads=1
@@ -48,67 +44,66 @@ let worst[1] = 1e3
 let count = vector(2)
 let count[0] = 0
 let count[1] = 0
-let state = vector(4)
+let state = vector(3)
 let srid = vector(3)
-let spl = vector(3)
+let sref = vector(3)
 let fghz = vector(3)
+let rppd = vector(3)
+let points = vector(2)
 let mode = 0
 
 foreach code 7 2
   foreach band 0 7
     alterparam code=$code
     alterparam band=$band
-    alterparam iplain=100u
     reset
     let state = 0*state
     let srid = 0*srid
-    let spl = 0*spl
+    let sref = 0*sref
+    let points = 0*points
     if $code = 7
       set mode_name = high
     else
       set mode_name = low
     end
 
-    * plain tail set to the rid tail current
-    op
-    let state[0] = i(vsense)/12
-    destroy all
-    foreach pass 1 2 3
+    * reference iref scaled by the current ratio, which converges in a few passes
+    let state[0] = 25u
+    foreach pass 1 2 3 4 5 6
       let iset = state[0]
-      alterparam iplain=$&iset
+      alterparam itrim=$&iset
       reset
       op
-      let state[0] = state[0]*i(vsense)/i(vpsense)
+      let state[0] = state[0]*i(vsense)/i(vsense_ref)
       let state[1] = i(vsense)
-      let state[2] = i(vpsense)
-      let state[3] = -i(vvcc) - iset
+      let state[2] = i(vsense_ref)
       destroy all
     end
     let irid = state[1]
-    let ipl = state[2]
-    let idac = state[3]
-    let match = 100*(ipl/irid - 1)
-    let target = 0.3m*(1 + $code)*(1 + $band/16)
-    let error = 100*(irid/target - 1)
-    echo "currents $mode_name code $code band $band rid tail $&irid A, $&error % from target, plain tail $&ipl A off by $&match % dac supply $&idac A"
-    if abs(match) > 2 or irid <= 0
-      echo "plain tail current off by more than 2 %"
+    let iref_tail = state[2]
+    let match = 100*(iref_tail/irid - 1)
+    echo "currents $mode_name code $code band $band rid tail $&irid A, reference $&iref_tail A off by $&match % with its iref at $&iset A"
+    if abs(match) > 1 or irid <= 0
+      echo "reference current off by more than 1 %"
       let worst[mode] = -1e3
     end
 
     noise v(nrid) vnoise_in lin 3 4.70g 5.06g
     setplot previous
+    let points[0] = length(onoise_spectrum)
     let k = 0
     while k < 3
       let srid[k] = onoise_spectrum[k]^2
       let fghz[k] = frequency[k]/1e9
       let k = k + 1
     end
-    noise v(nplain) vnoise_in lin 3 4.70g 5.06g
+    destroy all
+    noise v(nref) vnoise_in lin 3 4.70g 5.06g
     setplot previous
+    let points[1] = length(onoise_spectrum)
     let k = 0
     while k < 3
-      let spl[k] = onoise_spectrum[k]^2
+      let sref[k] = onoise_spectrum[k]^2
       let k = k + 1
     end
 
@@ -116,9 +111,9 @@ foreach code 7 2
     while k < 3
       let fg = fghz[k]
       let a = srid[k]
-      let b = spl[k]
+      let b = sref[k]
       let supp = 10*log10(b/a)
-      echo "point $mode_name code $code band $band at $&fg GHz rid $&a plain $&b A2/Hz suppression $&supp dB"
+      echo "point $mode_name code $code band $band at $&fg GHz rid $&a reference $&b A2/Hz suppression $&supp dB"
       if supp < worst[mode]
         let worst[mode] = supp
       end
@@ -126,23 +121,28 @@ foreach code 7 2
         echo "no noise at this point"
         let worst[mode] = -1e3
       end
-      let count[mode] = count[mode] + 1
       let k = k + 1
+    end
+    if points[0] = 3 and points[1] = 3
+      let count[mode] = count[mode] + 3
     end
     destroy all
 
     * element contributions at mid band, A/sqrt(Hz) at the collector
     if $band = 0
+      let rppd = 0*rppd
       echo "elements of the rid tail, code $code band $band at 4.88 GHz"
       noise v(nrid) vnoise_in lin 1 4.88g 4.88g 1
       print all
+      let rppd[0] = onoise_n.xtail.xre.nr1
       destroy all
-      echo "elements of the plain tail, code $code band $band at 4.88 GHz"
-      noise v(nplain) vnoise_in lin 1 4.88g 4.88g 1
+      echo "elements of the reference, code $code band $band at 4.88 GHz"
+      noise v(nref) vnoise_in lin 1 4.88g 4.88g 1
       print all
-      * the plain tail's filter is the kit's rppd, whose noise must show
-      let rnoise = onoise_n.xplain.xf.nr1
-      if rnoise <= 0
+      let rppd[1] = onoise_n.xref.xre.nr1
+      let rppd[2] = onoise_n.xref.xrf.nr1
+      * the ballast and filter are the kit's rppd, whose noise must show
+      if rppd[0] <= 0 or rppd[1] <= 0 or rppd[2] <= 0
         echo "rppd gives no noise in .noise"
         let worst[mode] = -1e3
       end

@@ -56,21 +56,22 @@ def bias_dac(path):
 
     # dac branches
     x = 1000
-    for tag, units, gate, col in (('U', 1, 'vcc', 'sum'), ('A', 1, 'bias0', 'sum'), ('B', 2, 'bias1', 'sum'), ('C', 4, 'bias2', 'sum'), ('F', 1, 'vcc', 'pb')):
+    for tag, count, gate, col in (('U', 7, 'vcc', 'sum'), ('A', 4, 'bias0', 'sum'), ('B', 8, 'bias1', 'sum'), ('C', 16, 'bias2', 'sum'), ('F', 4, 'vcc', 'pb')):
         t = tag.lower()
-        for i in range(4 * units):
+        for i in range(count):
             s.npn(f'Q{tag}{i+1}', x + 100 * (i % 8), 100 * (i // 8), col, 'iref', f'e{t}')
-        s.res(f'RD{tag}', x, 400, f'e{t}', f'e{t}0', units, 123.5)
-        s.nmos(f'MS{tag}1', x + 200, 400, f'e{t}0', 'en', f'e{t}1', 2 * units, 0.45, units)
-        s.nmos(f'MS{tag}2', x + 200, 600, f'e{t}1', gate, 'vss', 2 * units, 0.45, units)
-        x += max(400, 100 * min(8, 4 * units) + 200)
-    s.text(1000, 700, 'units 1 + 1 + 2 + 4 and the buffer unit, 4 npn each, switched below the emitter resistor so an off unit draws no base current')
+        s.res(f'RD{tag}', x, 400, f'e{t}', f'e{t}0', count / 4, 123.5)
+        s.nmos(f'MS{tag}1', x + 200, 400, f'e{t}0', 'en', f'e{t}1', count / 2, 0.45, max(1, count // 4))
+        s.nmos(f'MS{tag}2', x + 200, 600, f'e{t}1', gate, 'vss', count / 2, 0.45, max(1, count // 4))
+        x += max(400, 100 * min(8, count) + 200)
+    s.text(1000, 700, 'bits of 4, 8 and 16 npn beside an always-on unit of 7 and the buffer unit of 4, switched below the emitter resistor so an off unit draws no base current')
+    s.text(1000, 760, 'always-on 1.75 bit units: code 7 over code 2 is 2.33, not 2.67, so high mode keeps V_BC under 0.5 V at ff, -20 C and iref +5 % while low mode keeps its loop gain at ss, 85 C and iref -5 %')
     s.text(1000, 730, 'resistor width follows the unit count at equal length, switches scaled so every branch drops the same')
 
     # pmos turnaround
     x, y = 1000, -500
-    s.res('RS1', x, y - 100, 'vcc', 's1', 1.914, 14.5)
-    s.pmos('MP1', x, y, 'sum', 'sum', 's1', 68.9, 1.0, 4)
+    s.res('RS1', x, y - 100, 'vcc', 's1', 2.393, 14.5)
+    s.pmos('MP1', x, y, 'sum', 'sum', 's1', 86.1, 1.0, 5)
     s.res('RS2', x + 200, y - 100, 'vcc', 's2', 8, 14.5)
     s.pmos('MP2', x + 200, y, 'tbias', 'sum', 's2', 288, 1.0, 16)
     s.pmos('MPU', x + 400, y, 'sum', 'en', 'vcc', 1, 0.7, 1, b='vcc')
@@ -99,7 +100,7 @@ def bias_dac(path):
     s.res('RB', x, y + 200, 'tbias', 'brep', 1, 6.69)
     s.text(x - 60, y + 260, '1.8 kOhm: 12 x the tail filter, same base current drop')
     s.res('RREP', x + 300, y + 200, 'erep', 'vss', 8, 12.51)
-    s.text(x + 240, y + 290, '415 Ohm: 12 x (26 Ohm tail ballast + 8.6 Ohm of ind_rid)')
+    s.text(x + 240, y + 290, '415 Ohm: 12 x (19.3 Ohm tail ballast + 15.3 Ohm of ind_rid)')
     s.text(x - 60, y - 100, 'replica 5 x Nx 1 against the 12 x Nx 5 tail: five instances average the per-instance spread')
     s.nmos('MDT', x + 700, y, 'tbias', 'en_b', 'vss', 1, 0.45, 1)
     s.text(x + 700, y + 80, 'en low: tbias to vss')
@@ -123,12 +124,13 @@ def tail_rid(path):
     for i in range(12):
         s.npn(f'QT{i+1}', 150 * (i % 6), 150 * (i // 6), 'c', 'tb', 'te', 5)
     s.text(-40, 320, '12 x Nx 5: 0.29 mA per instance at 3.45 mA. Twelve instances against five in the replica keep the tail-to-replica spread near 1.3 %')
-    s.res('RE', 0, 500, 'te', 'le', 40, 3.73)
-    s.text(30, 540, '26 Ohm ballast, 90 mV at 3.45 mA: with ind_rid it divides the npn area spread by 4 to 5.5. V_CE stays above 0.3 V at ss, -20 C')
+    s.res('RE', 0, 500, 'te', 'le', 47, 3.21)
+    s.text(30, 540, '19.3 Ohm ballast: with the 15.3 Ohm of ind_rid it drops 119 mV at 3.45 mA and divides the npn area spread by 4 to 5.5. V_CE stays above 0.3 V at ss, -20 C')
+    s.text(30, 620, 'ballast and ind_rid share a fixed drop, so a larger ind_rid takes its resistance from the ballast. 47 um wide to keep 150 um2 of area for matching')
     s.cap('CBYP', 300, 500, 'te', 'le', 73, 73)
     s.text(330, 580, '8 pF: shorts the ballast at 2f0, so Cbe adds to the pad and the ballast adds no noise')
-    s.cap('CPAD', 0, 800, 'tb', 'le', 14, 14)
-    s.text(30, 840, 'pad 0.29 pF: with the larger Cbe and 5 pF in series it tunes ind_rid to 2f0')
+    s.cap('CPAD', 0, 800, 'tb', 'le', 9, 9)
+    s.text(30, 840, 'pad 0.12 pF: with Cbe and 5 pF in series it tunes the 5 nH of ind_rid to 2f0, the worst ss and ff cases at 85 C balanced. A larger pad lowers Re(Z_E) at resonance')
     s.cap('CDEC', 300, 800, 'tb', 'vss', 57.7, 57.7)
     s.text(330, 840, '5 pF: base ac ground at 2f0, charged by the replica at wake-up')
     s.res('RF', 600, 800, 'tbias', 'tb', 2, 0.9)

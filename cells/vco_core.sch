@@ -15,17 +15,27 @@ C {ipin.sym} -400 80 0 0 {name=p8 lab=band1}
 C {ipin.sym} -400 120 0 0 {name=p9 lab=band2}
 
 T {cross-coupled pair} -40 -100 0 0 0.3 0.3 {}
-C {sg13g2_pr/npn13G2.sym} 0 0 0 0 {name=Q1 model=npn13G2 spiceprefix=X Nx=4}
+C {sg13g2_pr/npn13G2.sym} 0 0 0 0 {name=Q1A model=npn13G2 spiceprefix=X Nx=2}
 C {lab_pin.sym} 20 -30 0 1 {name=l1 lab=cp}
 C {lab_pin.sym} -20 0 0 0 {name=l2 lab=base1}
 C {lab_pin.sym} 20 30 0 1 {name=l3 lab=e}
 C {lab_pin.sym} 20 0 0 1 {name=l4 lab=vss}
-C {sg13g2_pr/npn13G2.sym} 200 0 0 0 {name=Q2 model=npn13G2 spiceprefix=X Nx=4}
+C {sg13g2_pr/npn13G2.sym} 100 0 0 0 {name=Q1B model=npn13G2 spiceprefix=X Nx=2}
+C {lab_pin.sym} 120 -30 0 1 {name=l205 lab=cp}
+C {lab_pin.sym} 80 0 0 0 {name=l206 lab=base1}
+C {lab_pin.sym} 120 30 0 1 {name=l207 lab=e}
+C {lab_pin.sym} 120 0 0 1 {name=l208 lab=vss}
+C {sg13g2_pr/npn13G2.sym} 200 0 0 0 {name=Q2A model=npn13G2 spiceprefix=X Nx=2}
 C {lab_pin.sym} 220 -30 0 1 {name=l5 lab=cn}
 C {lab_pin.sym} 180 0 0 0 {name=l6 lab=base2}
 C {lab_pin.sym} 220 30 0 1 {name=l7 lab=e}
 C {lab_pin.sym} 220 0 0 1 {name=l8 lab=vss}
-T {Nx 4: 1.2 to 1.7 mA each in high mode, Cpi about 25 fF} -40 60 0 0 0.2 0.2 {}
+C {sg13g2_pr/npn13G2.sym} 300 0 0 0 {name=Q2B model=npn13G2 spiceprefix=X Nx=2}
+C {lab_pin.sym} 320 -30 0 1 {name=l209 lab=cn}
+C {lab_pin.sym} 280 0 0 0 {name=l210 lab=base2}
+C {lab_pin.sym} 320 30 0 1 {name=l211 lab=e}
+C {lab_pin.sym} 320 0 0 1 {name=l212 lab=vss}
+T {two Nx 2 halves a side, drawn A B B A: 1.2 to 1.7 mA a side in high mode, Cpi about 25 fF} -40 60 0 0 0.2 0.2 {}
 
 T {taps and base bias} -40 110 0 0 0.3 0.3 {}
 C {sg13g2_pr/cap_cmim.sym} 0 200 0 0 {name=CC1 model=cap_cmim w=16.3e-6 l=16.3e-6 m=1 spiceprefix=X}
@@ -104,10 +114,10 @@ T {six varicaps: span about 1.8 bank steps at bands 6 and 7} -40 650 0 0 0.2 0.2
 T {The symbol lists G2 bn G1 NW but the model is G1 W G2 bn, so the top pin is the well (vtune) and the bottom pin is the substrate.} -40 680 0 0 0.2 0.2 {}
 
 T {trim} 600 310 0 0 0.3 0.3 {}
-C {sg13g2_pr/cap_cmim.sym} 600 400 0 0 {name=CTRIM model=cap_cmim w=11.9e-6 l=11.9e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 600 400 0 0 {name=CTRIM model=cap_cmim w=10.2e-6 l=10.2e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 600 370 0 1 {name=l57 lab=cp}
 C {lab_pin.sym} 600 430 0 1 {name=l58 lab=cn}
-T {0.21 pF: lands band 0 at 2.68 GHz} 640 400 0 0 0.2 0.2 {}
+T {0.16 pF: lands band 0 of the drawn core at 2.66 GHz (2.58 GHz at slow), with its own wiring of about 90 fF on each tank node} 640 400 0 0 0.2 0.2 {}
 
 T {band bank, unit 0 is bit 0, units 1 and 2 bit 1, units 3 to 6 bit 2} -40 720 0 0 0.3 0.3 {}
 C {sg13g2_pr/cap_cmim.sym} 0 800 0 0 {name=CA0 model=cap_cmim w=18e-6 l=18e-6 m=1 spiceprefix=X}
@@ -116,7 +126,7 @@ C {lab_pin.sym} 0 830 0 1 {name=l60 lab=plate_p0}
 C {sg13g2_pr/cap_cmim.sym} 100 800 0 0 {name=CB0 model=cap_cmim w=18e-6 l=18e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 100 770 0 1 {name=l61 lab=cn}
 C {lab_pin.sym} 100 830 0 1 {name=l62 lab=plate_n0}
-C {sg13g2_pr/cap_cmim.sym} 200 800 0 0 {name=CP0 model=cap_cmim w=14.55e-6 l=14.55e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 200 800 0 0 {name=CP0 model=cap_cmim w=13.0e-6 l=13.0e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 200 770 0 1 {name=l63 lab=plate_p0}
 C {lab_pin.sym} 200 830 0 1 {name=l64 lab=plate_n0}
 C {sg13g2_pr/sg13_hv_nmos.sym} 0 1000 0 0 {name=MS0 l=0.45u w=340u ng=34 m=1 model=sg13_hv_nmos spiceprefix=X}
@@ -137,7 +147,7 @@ C {lab_pin.sym} 300 830 0 1 {name=l74 lab=plate_p1}
 C {sg13g2_pr/cap_cmim.sym} 400 800 0 0 {name=CB1 model=cap_cmim w=18e-6 l=18e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 400 770 0 1 {name=l75 lab=cn}
 C {lab_pin.sym} 400 830 0 1 {name=l76 lab=plate_n1}
-C {sg13g2_pr/cap_cmim.sym} 500 800 0 0 {name=CP1 model=cap_cmim w=14.55e-6 l=14.55e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 500 800 0 0 {name=CP1 model=cap_cmim w=13.0e-6 l=13.0e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 500 770 0 1 {name=l77 lab=plate_p1}
 C {lab_pin.sym} 500 830 0 1 {name=l78 lab=plate_n1}
 C {sg13g2_pr/sg13_hv_nmos.sym} 300 1000 0 0 {name=MS1 l=0.45u w=340u ng=34 m=1 model=sg13_hv_nmos spiceprefix=X}
@@ -158,7 +168,7 @@ C {lab_pin.sym} 600 830 0 1 {name=l88 lab=plate_p2}
 C {sg13g2_pr/cap_cmim.sym} 700 800 0 0 {name=CB2 model=cap_cmim w=18e-6 l=18e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 700 770 0 1 {name=l89 lab=cn}
 C {lab_pin.sym} 700 830 0 1 {name=l90 lab=plate_n2}
-C {sg13g2_pr/cap_cmim.sym} 800 800 0 0 {name=CP2 model=cap_cmim w=14.55e-6 l=14.55e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 800 800 0 0 {name=CP2 model=cap_cmim w=13.0e-6 l=13.0e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 800 770 0 1 {name=l91 lab=plate_p2}
 C {lab_pin.sym} 800 830 0 1 {name=l92 lab=plate_n2}
 C {sg13g2_pr/sg13_hv_nmos.sym} 600 1000 0 0 {name=MS2 l=0.45u w=340u ng=34 m=1 model=sg13_hv_nmos spiceprefix=X}
@@ -179,7 +189,7 @@ C {lab_pin.sym} 900 830 0 1 {name=l102 lab=plate_p3}
 C {sg13g2_pr/cap_cmim.sym} 1000 800 0 0 {name=CB3 model=cap_cmim w=18e-6 l=18e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 1000 770 0 1 {name=l103 lab=cn}
 C {lab_pin.sym} 1000 830 0 1 {name=l104 lab=plate_n3}
-C {sg13g2_pr/cap_cmim.sym} 1100 800 0 0 {name=CP3 model=cap_cmim w=14.55e-6 l=14.55e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 1100 800 0 0 {name=CP3 model=cap_cmim w=13.0e-6 l=13.0e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 1100 770 0 1 {name=l105 lab=plate_p3}
 C {lab_pin.sym} 1100 830 0 1 {name=l106 lab=plate_n3}
 C {sg13g2_pr/sg13_hv_nmos.sym} 900 1000 0 0 {name=MS3 l=0.45u w=340u ng=34 m=1 model=sg13_hv_nmos spiceprefix=X}
@@ -200,7 +210,7 @@ C {lab_pin.sym} 1200 830 0 1 {name=l116 lab=plate_p4}
 C {sg13g2_pr/cap_cmim.sym} 1300 800 0 0 {name=CB4 model=cap_cmim w=18e-6 l=18e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 1300 770 0 1 {name=l117 lab=cn}
 C {lab_pin.sym} 1300 830 0 1 {name=l118 lab=plate_n4}
-C {sg13g2_pr/cap_cmim.sym} 1400 800 0 0 {name=CP4 model=cap_cmim w=14.55e-6 l=14.55e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 1400 800 0 0 {name=CP4 model=cap_cmim w=13.0e-6 l=13.0e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 1400 770 0 1 {name=l119 lab=plate_p4}
 C {lab_pin.sym} 1400 830 0 1 {name=l120 lab=plate_n4}
 C {sg13g2_pr/sg13_hv_nmos.sym} 1200 1000 0 0 {name=MS4 l=0.45u w=340u ng=34 m=1 model=sg13_hv_nmos spiceprefix=X}
@@ -221,7 +231,7 @@ C {lab_pin.sym} 1500 830 0 1 {name=l130 lab=plate_p5}
 C {sg13g2_pr/cap_cmim.sym} 1600 800 0 0 {name=CB5 model=cap_cmim w=18e-6 l=18e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 1600 770 0 1 {name=l131 lab=cn}
 C {lab_pin.sym} 1600 830 0 1 {name=l132 lab=plate_n5}
-C {sg13g2_pr/cap_cmim.sym} 1700 800 0 0 {name=CP5 model=cap_cmim w=14.55e-6 l=14.55e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 1700 800 0 0 {name=CP5 model=cap_cmim w=13.0e-6 l=13.0e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 1700 770 0 1 {name=l133 lab=plate_p5}
 C {lab_pin.sym} 1700 830 0 1 {name=l134 lab=plate_n5}
 C {sg13g2_pr/sg13_hv_nmos.sym} 1500 1000 0 0 {name=MS5 l=0.45u w=340u ng=34 m=1 model=sg13_hv_nmos spiceprefix=X}
@@ -242,7 +252,7 @@ C {lab_pin.sym} 1800 830 0 1 {name=l144 lab=plate_p6}
 C {sg13g2_pr/cap_cmim.sym} 1900 800 0 0 {name=CB6 model=cap_cmim w=18e-6 l=18e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 1900 770 0 1 {name=l145 lab=cn}
 C {lab_pin.sym} 1900 830 0 1 {name=l146 lab=plate_n6}
-C {sg13g2_pr/cap_cmim.sym} 2000 800 0 0 {name=CP6 model=cap_cmim w=14.55e-6 l=14.55e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 2000 800 0 0 {name=CP6 model=cap_cmim w=13.0e-6 l=13.0e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 2000 770 0 1 {name=l147 lab=plate_p6}
 C {lab_pin.sym} 2000 830 0 1 {name=l148 lab=plate_n6}
 C {sg13g2_pr/sg13_hv_nmos.sym} 1800 1000 0 0 {name=MS6 l=0.45u w=340u ng=34 m=1 model=sg13_hv_nmos spiceprefix=X}
@@ -257,9 +267,9 @@ C {sg13g2_pr/rppd.sym} 2000 1000 0 0 {name=RN6 w=0.5e-6 l=40e-6 model=rppd body=
 C {lab_pin.sym} 2000 970 0 1 {name=l155 lab=plate_n6}
 C {lab_pin.sym} 2000 1030 0 1 {name=l156 lab=bank_bias2}
 
-T {unit: 0.244 pF on and 0.149 pF off across the tank, step 0.095 pF} -40 1080 0 0 0.2 0.2 {}
+T {unit as drawn: 0.245 pF on and 0.149 pF off across the tank, step 0.096 pF} -40 1080 0 0 0.2 0.2 {}
 T {340/0.45 switch: Q 30 when on. Its loss pulls R_p in band 7 down to about 225 Ohm, so that I R_p and V_BC stay level with band 0.} -40 1105 0 0 0.2 0.2 {}
-T {0.32 pF across the switch sets the off capacitance, on/off ratio 1.63} -40 1130 0 0 0.2 0.2 {}
+T {0.26 pF across the switch sets the off capacitance, on/off ratio 1.64. It is sized with the drawn switch, which adds about 26 fF between the plates (the schematic alone gives 0.138 pF off).} -40 1130 0 0 0.2 0.2 {}
 T {20 kOhm: plates at 0 V when on, at vcc when off, which reverse biases the junctions} -40 1155 0 0 0.2 0.2 {}
 
 T {bank drivers, band_k = 1 turns bit k on} -40 1210 0 0 0.3 0.3 {}

@@ -12,9 +12,10 @@ rsn nm ct 'rs/2'
 rpar p n 'rp'
 .ends ind_tank
 
-* emitter inductor of the tail, 2.8 nH, Q 5 at 4.88 GHz
+* emitter inductor of the tail, 5.0 nH, Q 5 at 4.88 GHz
+* rs is also its dc resistance (15.3 ohm), which the replica resistor of bias_dac counts
 .subckt ind_rid a b
-.param l=2.8n q=5 f0=4.88g
+.param l=5.0n q=5 f0=4.88g
 .param rs='2*3.141592654*f0*l/(2*q)' rp='2*q*2*3.141592654*f0*l'
 l1 a m 'l'
 rs1 m b 'rs'

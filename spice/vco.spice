@@ -14,9 +14,10 @@ xrid le vss ind_rid
 xdac vcc vss iref en bias0 bias1 bias2 band0 band1 band2 tbias bbias bias_dac
 xbuf vcc vss cp cn outp outn bbias cml_buf
 
-* estimated wire loads until the core is drawn
-cwire_cp cp vss 15f
-cwire_cn cn vss 15f
+* estimated loads of the wiring between blocks, which is not drawn; the core's own
+* wiring comes with its extracted netlist
+cwire_cp cp vss 5f
+cwire_cn cn vss 5f
 cwire_e e vss 8f
 cwire_le le vss 8f
 cwire_outp outp vss 10f

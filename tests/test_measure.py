@@ -32,20 +32,22 @@ def figures(stdout):
 
 # band sweep
 
-def band_lines(low_offset=0.0, changes=None):
+def band_lines(low_offset=0.0, changes=None, swings=None):
     changes = changes or {}
+    swings = swings or {}
     lines = []
     for mode, base in (("high", 2.70e9), ("low", 2.70e9 + low_offset)):
         for band in range(8):
             for vtune in ("0.2", "1.1"):
                 freq = base - 55e6 * band + (80e6 if vtune == "1.1" else 0.0)
                 freq += changes.get((mode, band, vtune), 0.0)
-                lines.append(f"band_point {mode} {band} {vtune} {freq:.6E}")
+                swing = swings.get((mode, band, vtune), 0.8 if mode == "high" else 0.6)
+                lines.append(f"band_point {mode} {band} {vtune} {freq:.6E} {swing:.4E}")
     return lines
 
 
 def test_band_case_file():
-    points = measure.parse_band_points((CASES / "band_run.log").read_text())
+    points = measure.parse_band_points((CASES / "band_run.log").read_text())[0]
     summary = measure.band_summary(points)
     assert summary["f_low"] == pytest.approx(2.315e9)
     assert summary["f_high"] == pytest.approx(2.768e9)
@@ -59,7 +61,7 @@ def test_band_case_file():
     (+10e6, 2.325e9, 2.780e9),
 ])
 def test_band_limits_pick_the_narrower_mode(low_offset, f_low, f_high):
-    summary = measure.band_summary(measure.parse_band_points("\n".join(band_lines(low_offset))))
+    summary = measure.band_summary(measure.parse_band_points("\n".join(band_lines(low_offset)))[0])
     assert summary["f_low"] == pytest.approx(f_low)
     assert summary["f_high"] == pytest.approx(f_high)
 
@@ -67,7 +69,7 @@ def test_band_limits_pick_the_narrower_mode(low_offset, f_low, f_high):
 @pytest.mark.parametrize("mode, other", [("high", "low"), ("low", "high")])
 def test_band_least_overlap_in_either_mode(mode, other):
     changes = {(mode, 6, "0.2"): 20e6, (other, 2, "0.2"): 10e6}
-    summary = measure.band_summary(measure.parse_band_points("\n".join(band_lines(0.0, changes))))
+    summary = measure.band_summary(measure.parse_band_points("\n".join(band_lines(0.0, changes)))[0])
     assert summary["overlap_min"] == pytest.approx(5e6)
     worst = min(summary["overlaps"], key=lambda item: item[2])
     assert worst[:2] == (mode, 6)
@@ -76,7 +78,7 @@ def test_band_least_overlap_in_either_mode(mode, other):
 
 def test_band_negative_overlap_keeps_sign():
     changes = {("low", 3, "0.2"): 40e6}
-    summary = measure.band_summary(measure.parse_band_points("\n".join(band_lines(0.0, changes))))
+    summary = measure.band_summary(measure.parse_band_points("\n".join(band_lines(0.0, changes)))[0])
     assert summary["overlap_min"] == pytest.approx(-15e6)
 
 
@@ -93,22 +95,57 @@ def test_band_post_prints_figures(tmp_path):
 
 
 @pytest.mark.parametrize("bad", [
-    "band_point high 3 0.2",
-    "band_point medium 3 0.2 2.5e9",
-    "band_point high 8 0.2 2.5e9",
-    "band_point high 2.5 0.2 2.5e9",
-    "band_point high 3 0.5 2.5e9",
-    "band_point high 3 0.2 2.5GHz",
-    "band_point high 3 0.2 -2.5e9",
-    "band_point high 3 0.2 0",
-    "band_point high 3 0.2 nan",
-    "band_point high 3 0.2 inf",
+    "band_point high 3 0.2 2.5e9",
+    "band_point high 3 0.2 2.5e9 0.5 0.5",
+    "band_point medium 3 0.2 2.5e9 0.5",
+    "band_point high 8 0.2 2.5e9 0.5",
+    "band_point high 2.5 0.2 2.5e9 0.5",
+    "band_point high 3 0.5 2.5e9 0.5",
+    "band_point high 3 0.2 2.5GHz 0.5",
+    "band_point high 3 0.2 -2.5e9 0.5",
+    "band_point high 3 0.2 0 0.5",
+    "band_point high 3 0.2 nan 0.5",
+    "band_point high 3 0.2 inf 0.5",
+    "band_point high 3 0.2 2.5e9 0.5V",
+    "band_point high 3 0.2 2.5e9 nan",
 ])
 def test_band_garbled_line_fails(bad):
     lines = band_lines()
     lines[6] = bad
     with pytest.raises(MeasureError):
         measure.parse_band_points("\n".join(lines))
+
+
+@pytest.mark.parametrize("mode", ["high", "low"])
+def test_band_dead_tank_fails(mode):
+    # a kick ringing down still crosses zero: 0.18 mVpp read as 2.652 GHz on the first cut
+    lines = band_lines(swings={(mode, 0, "0.2"): 0.18e-3})
+    with pytest.raises(MeasureError, match="below 0.1 Vpp: " + mode + " 0 0.2"):
+        measure.parse_band_points("\n".join(lines))
+
+
+def test_band_swing_floor_edge():
+    points, swings = measure.parse_band_points("\n".join(band_lines(swings={("low", 7, "1.1"): 0.1})))
+    assert swings[("low", 7, 1.1)] == pytest.approx(0.1)
+    with pytest.raises(MeasureError, match="1 band points"):
+        measure.parse_band_points("\n".join(band_lines(swings={("low", 7, "1.1"): 0.099})))
+
+
+def test_band_post_prints_least_swing(tmp_path):
+    lines = band_lines(swings={("high", 5, "1.1"): 0.5, ("low", 2, "0.2"): 0.3})
+    (tmp_path / "run.log").write_text("\n".join(lines))
+    result = run_post("band_post.py", tmp_path)
+    assert result.returncode == 0, result.stderr
+    assert "least swing high 0.5000 Vpp at band 5 vtune 1.1" in result.stdout
+    assert "least swing low 0.3000 Vpp at band 2 vtune 0.2" in result.stdout
+
+
+def test_band_post_fails_on_dead_point(tmp_path):
+    (tmp_path / "run.log").write_text("\n".join(band_lines(swings={("high", 7, "1.1"): 2e-4})))
+    result = run_post("band_post.py", tmp_path)
+    assert result.returncode != 0
+    assert "below" in result.stderr
+    assert "f_high_ghz" not in result.stdout
 
 
 def test_band_duplicate_fails():

@@ -25,7 +25,8 @@ for mode, base, span in (("high", 2.70e9, 80e6), ("low", 2.69e9, 78e6)):
             freq = base - 55e6 * band + (span if vtune == "1.1" else 0.0)
             lines.append(f"No. of Data Rows : {1200 + band}")
             lines.append(f"period              =  {1 / freq:.6e} from=  1.800000e-08 to=  2.000000e-08")
-            lines.append(f"band_point {mode} {band} {vtune} {freq:.6E}")
+            swing = 0.9 - 0.02 * band if mode == "high" else 0.6 - 0.02 * band
+            lines.append(f"band_point {mode} {band} {vtune} {freq:.6E} {swing:.6E}")
 
 lines += ["Note: Simulation executed from .control section", ""]
 Path(__file__).with_suffix(".log").write_text("\n".join(lines))
