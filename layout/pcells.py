@@ -1,0 +1,58 @@
+import os
+import sys
+
+import klayout.db as db
+
+kit = os.path.join(os.environ["PDK_ROOT"], "ihp-sg13g2", "libs.tech", "klayout", "python")
+sys.path[:0] = [kit, os.path.join(kit, "pycell4klayout-api", "source", "python")]
+import sg13g2_pycell_lib  # noqa: E402,F401  registers the SG13_dev library
+
+# cell name, pcell, parameters
+variants = [
+    ("npn_nx2", "npn13G2", {"Nx": 2}),
+    ("cmim_16p3", "cmim", {"w": "16.3u", "l": "16.3u"}),
+    ("cmim_6p0", "cmim", {"w": "6u", "l": "6u"}),
+    ("cmim_36p5", "cmim", {"w": "36.5u", "l": "36.5u"}),
+    ("cmim_18p0", "cmim", {"w": "18u", "l": "18u"}),
+    ("cmim_13p0", "cmim", {"w": "13u", "l": "13u"}),
+    ("rppd_7p5", "rppd", {"w": "0.5u", "l": "7.5u", "b": 0}),
+    ("rppd_9p4", "rppd", {"w": "0.5u", "l": "9.4u", "b": 0}),
+    ("rppd_40", "rppd", {"w": "0.5u", "l": "40u", "b": 0}),
+    ("svaricap", "SVaricap", {"w": "9.74u", "l": "0.8u", "Nx": 10}),
+]
+
+
+def cmim_side(um):
+    return "cmim_" + ("%g" % um).replace(".", "p")
+
+
+def write(name, pcell, params, folder):
+    layout = db.Layout()
+    layout.dbu = 0.001
+    top = layout.create_cell(name)
+    library = db.Library.library_by_name("SG13_dev")
+    declaration = library.layout().pcell_declaration(pcell)
+    values = [params.get(p.name, p.default) for p in declaration.get_parameters()]
+    variant = layout.add_pcell_variant(library, declaration.id(), values)
+    top.insert(db.CellInstArray(variant, db.Trans()))
+    layout.flatten(top.cell_index(), -1, True)
+    path = os.path.join(folder, name + ".gds")
+    layout.write(path)
+    box = top.bbox()
+    print("%s %.3f x %.3f um" % (path, box.width() * layout.dbu, box.height() * layout.dbu))
+
+
+def main():
+    folder = sys.argv[1] if len(sys.argv) > 1 else "build/layout"
+    os.makedirs(folder, exist_ok=True)
+    extra = []
+    # the trim cap side is a parameter of the drawing script
+    for side in sys.argv[2:]:
+        value = float(side)
+        extra.append((cmim_side(value), "cmim", {"w": "%gu" % value, "l": "%gu" % value}))
+    for name, pcell, params in variants + extra:
+        write(name, pcell, params, folder)
+
+
+if __name__ == "__main__":
+    main()
