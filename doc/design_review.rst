@@ -3,7 +3,8 @@ Design review
 
 The plan was reviewed before design work by reviewers who had no part in it and who had only the
 requirements and the plan. They worked concrete cases by hand and with small numeric models, and ran
-no circuit simulation. A second reading of the plan added cases SR1 and SR2. The table keeps each
+no circuit simulation. A second reading of the plan added cases SR1 and SR2, and a review of the
+first cut, with single benches run on the schematic, added DR10 to DR15. The table keeps each
 finding, the fix taken into the design, and the bench or test that covers it.
 
 .. list-table::
@@ -24,8 +25,7 @@ finding, the fix taken into the design, and the bench or test that covers it.
        design target 0.46 V.
      - stress bench at code 7, vtune 1.1 V, bands 0 and 7, every corner (rows vbc_peak, vce_peak);
        the same bench with 10 mismatch samples (row vbc_mismatch). The tank R_p at bands 0 and 7 is
-       printed by the startup bench. Open until the core is drawn and the rows run on the extracted
-       core.
+       printed by the startup bench. The rows run on the extracted core.
    * - DR2
      - With one current per code, V_BC at band 0 and a loop gain of 1.7 in low mode at band 7 (hot)
        cannot both hold, because R_p changes by 1.4 across the bands.
@@ -33,12 +33,13 @@ finding, the fix taken into the design, and the bench or test that covers it.
      - The DAC current tracks the band code, x (1 + band/16), so I R_p stays within about 10%. Low-mode
        target k of 1.5 or more.
      - startup bench at bands 7 and 0, vtune 0.2 V, every corner; stress bench at bands 0 and 7.
-       The slow-and-hot crossing run is not built yet (listed in signoff/pending).
+       The slow-and-hot crossing is a row (startup_slow_hot_iref_low).
    * - DR3
      - The thermal noise of the RID inductor's own loss passes to the collector of a common-base tail
        at 2f0, so low-mode suppression fell to 5.6 to 8.3 dB with a 0.99 nH inductor.
      - serious
-     - ind_rid of 2.8 nH, so that Re(Z_E) is about 400 Ohm, with a pad of about 0.35 pF.
+     - ind_rid of 2.8 nH, so that Re(Z_E) is about 400 Ohm, with a pad of about 0.35 pF. After the
+       fair reference of DR10 the inductor became 5.0 nH (Re(Z_E) about 840 Ohm) with a 0.12 pF pad.
      - tail_noise bench at 4.70, 4.88 and 5.06 GHz, bands 0 and 7, every corner, with each element's
        noise contribution in its log (rows tail_noise_high, tail_noise_low).
    * - DR4
@@ -65,8 +66,7 @@ finding, the fix taken into the design, and the bench or test that covers it.
      - Varactor span at least 1.45 times the bank step at the worst pair, fixed capacitance held
        between 0.12 and 0.20 pF with a trim cap.
      - band bench, which prints the overlap of every adjacent pair in each mode at every corner (row
-       band_overlap) and the band edges (rows band_low, band_high). Open until the rows run on the
-       extracted core.
+       band_overlap) and the band edges (rows band_low, band_high), on the extracted core.
    * - DR7
      - Start-up read at the first crossing of 10% of the final swing reads early.
      - moderate
@@ -103,23 +103,80 @@ finding, the fix taken into the design, and the bench or test that covers it.
      - f_low_ghz is the higher of the two modes' lowest carriers, f_high_ghz the lower of their highest
        carriers.
      - benches/band_post.py and its tests, with unequal modes in both orders.
+   * - DR10
+     - The tail-noise bench compared the RID tail with a smaller undegenerated tail (3 x Nx 4), whose
+       larger base resistance made the reference noisier, so the suppression read 1.2 to 2.5 dB too
+       good. Against the same tail_rid cell with its emitter at vss the fast corner gave 12.3 dB
+       (high) and 8.1 dB (low).
+     - serious
+     - The reference is a second tail_rid with its emitter at vss, on its own bias_dac at the same
+       codes and band, its iref trimmed until the two collector currents agree within 1 %. The
+       suppression was won back by raising Re(Z_E): ind_rid of 5.0 nH at the same Q of 5, the pad cut
+       to 0.12 pF, the ballast cut to 19.3 Ohm so that the DC drop of ballast and inductor stays at
+       34.6 Ohm.
+     - tail_noise at every corner (rows tail_noise_high, tail_noise_low) and at the crossings
+       (doc/crossings.rst); the fault rid_shorted, which tail_noise_high catches.
+   * - DR11
+     - Peak forward V_BC at ff, 1.65 V, -20 C, code 7, band 7 reached 0.505 V, because band tracking
+       overshoots where the bank switch has its least resistance.
+     - serious
+     - The DAC's code 7 over code 2 ratio is cut from 2.67 to 2.33 by an always-on unit of 1.75 bit
+       units beside binary bits of 4, 8 and 16 npn (2.59 mA at code 7 and 1.11 mA at code 2 in band 4
+       at tt). The bits stay binary.
+     - row vbc_fast_cold_iref_high of signoff/vco.toml (stress bench at ff, 1.65 V, -20 C, iref +5 %).
+   * - DR12
+     - iref had no tolerance. At +20 % V_BC reached 0.571 V, and at ss, 1.35 V, 85 C the low-mode
+       loop gain was about 1.3, with start-up of 179 ns at -10 %.
+     - serious
+     - iref is specified as 25 uA plus or minus 5 %. The code ratio of DR11 gives V_BC its room at
+       +5 %, while code 2 keeps its current, so start-up at -5 % holds.
+     - rows vbc_fast_cold_iref_high and startup_slow_hot_iref_low of signoff/vco.toml; the crossing
+       runs at +5 % (stress) and -5 % (startup, osc).
+   * - DR13
+     - The band bench timed zero crossings without checking the swing, so a ring-down of 0.18 mVpp
+       read as a 2.652 GHz carrier.
+     - moderate
+     - Every band point prints its differential peak-to-peak swing from 15 to 25 ns, and
+       benches/band_post.py fails the run when any point swings below 0.1 Vpp.
+     - band bench at every corner; tests of the post script with a decaying point in either mode,
+       a point at the floor, and a dead point that stops the post script.
+   * - DR14
+     - The band top edge at the slow corner falls below 2.53 GHz once about 205 fF per tank side is
+       added, and the drawn core adds wiring and plate capacitance.
+     - moderate
+     - A budget of 120 fF per tank side. The drawn core adds 85 fF on cp and 96 fF on cn. Most of
+       the loss sits behind series caps (bank plates and varactor gates), so the switch straps were
+       shortened, the bank's off-state MIM CP was cut from 14.55 to 13.0 um to give back the switch's
+       drawn plate-to-plate capacitance, and the trim cap was cut from 11.9 to 10.2 um.
+     - row core_band_high of signoff/vco_core.toml on the extracted core; band_high and band_low of
+       signoff/vco.toml on the extracted core; layout/extract.py prints the added capacitance of
+       each side.
+   * - DR15
+     - Nothing watched the tail's headroom: at the slow corner, code 7, band 7, its V_CE dipped to
+       0.311 V.
+     - moderate
+     - The stress bench prints the least tail V_CE over the cycle. The lower code-7 current of DR11
+       raised it.
+     - row tail_vce of signoff/vco.toml at every corner; the stress bench at the crossings.
 
 Status
 ------
 
-In the signoff run recorded in the README, every bench named above for DR1 to DR4, DR6, DR7, SR1
-and SR2 ran at the tt, slow and fast corners, and its rows were met on the schematic. The following
-stay open, and each is listed in signoff/pending:
+In the signoff runs recorded in the README, every bench named above for DR1 to DR4, DR6, DR7 and
+DR10 to DR15, SR1 and SR2 ran at the tt, slow and fast corners, on the extracted core where the row
+asks for it, and its rows were met. doc/crossings.rst records the crossing runs. DR5 and DR8 stay
+open, and are listed in signoff/pending: the model, and with it the rows model_swing, pn_high and
+pn_low, is not built yet.
+The always-on unit of DR11 puts code 0 at about 0.52 mA in band
+4 (tt), near the oscillation threshold, so the comparison of DR5 must expect a code 0 that grows
+slowly at some corners and decays at others.
 
-- DR1 and DR6: the rows vbc_peak, vce_peak, band_low, band_high and band_overlap are specified on the
-  extracted core, and the core is not drawn yet.
-- DR2: the crossing runs (slow and hot among them) have not been run.
-- DR5 and DR8: the model, and with it the rows model_swing, pn_high and pn_low, is not built yet.
-- DR9: the whole signoff run of .ci/run on a fresh clone took 700 to 840 s of wall time and 69 to
-  83 minutes of CPU on 8 cores, without the model and its faults.
+For DR9, the whole .ci/run on a fresh clone took 1594 s of wall time on 8 cores: 1539 s and 104
+CPU-minutes for signoff/vco.toml with its two faults, and 43 s for signoff/vco_core.toml. The model
+and its fault will add to it.
 
-Two figures of the plan were changed in the design, and no limit depends on either. In core-only AC runs of
-the schematic, the band bank's Q when on is 30 at tt (24 at the slow corner) instead of 40, because a switch large enough for a Q
-of 40 raised R_p in band 7 and put the peak V_BC there at 0.499 V. The fixed tank capacitance in those runs is
-about 0.27 pF instead of 0.12 to 0.20 pF, which keeps the fast corner's lowest carrier below
-2.35 GHz with margin.
+Two figures of the plan were changed in the design, and no limit depends on either. In core-only
+AC runs of the schematic, the band bank's Q when on is 30 at tt (24 at the slow corner) instead of
+40, because a switch large enough for a Q of 40 raised R_p in band 7 and put the peak V_BC there at
+0.499 V. The tail's inductor is 5.0 nH with a 0.12 pF pad instead of 2.8 nH and about 0.35 pF
+(DR10).

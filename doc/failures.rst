@@ -2,8 +2,8 @@ Design failures
 ===============
 
 Each entry gives what failed, its cause and its fix. Figures come from runs of the schematic
-netlists: the signoff benches where a bench is named, otherwise block decks run outside signoff with
-the kit's corner models. No row of the specification is missed in the last signoff run, so no row
+netlists, or of the extracted core where the entry names the drawn core: the signoff benches where a
+bench is named, otherwise block decks run outside signoff with the kit's corner models. No row of the specification is missed in the last signoff run, so no row
 has recorded attempts.
 
 Core and tank
@@ -38,8 +38,36 @@ Kick with an initial condition
    the fast-corner run failed at its first time point. The benches kick with a 1 mA, 200 ps current
    pulse across the tank instead.
 
+Band top edge of the extracted core
+   The first drawn core gave a highest carrier of 2.4734 GHz at the slow corner in the core bench
+   (row core_band_high, limit 2.53 GHz), against 2.6077 GHz for the schematic. The capacitance that
+   the drawing adds on cp and cn was only 86 and 96 fF, but most of the loss sat behind the series
+   caps: Magic's generator strapped every source and drain strip of the bank switches on Metal2 over
+   its whole length, which put 61.7 fF between the two plates of each unit, and the varactor gates
+   carried about 175 fF each. The straps now reach their Metal3 bars at one end only (25.6 fF between
+   the plates), the off-state MIM CP of each unit was cut from 14.55 to 13.0 um so that a unit's off
+   capacitance is back at 149 fF, and the trim cap was cut from 11.9 to 10.2 um. The core bench then
+   gave 2.5803 GHz at the slow corner.
+
 Bias DAC and tail
 -----------------
+
+V_BC at the fast-cold crossing
+   With the first DAC (code 7 over code 2 of 2.67), the stress bench at ff, 1.65 V, -20 C with iref
+   5 % high gave a peak forward V_BC of 0.531 V in band 7 (0.480 V in band 0) against 0.5 V. Band
+   tracking overshoots there, because the bank switch has its least resistance at the fast process
+   and cold. An always-on unit of 7 npn beside bits of 4, 8 and 16 npn cuts the ratio to 2.33, with
+   the PMOS diode widened by 1.25 so that code 2 keeps its current. The same run gave 0.458 V, and
+   low-mode start-up at ss, 1.35 V, 85 C with iref 5 % low went from 168 to 146 ns.
+
+Tail-noise suppression against the fair reference
+   Against the tail_rid cell itself with its emitter at vss, the first tail gave 11.5 dB in high mode
+   at the fast corner and 7.9 dB in low mode at ss, 1.35 V, 85 C (limits 12 and 8 dB, with the DAC
+   above). The loss of ind_rid made about 85 % of the noise left at the fast corner. ind_rid became
+   5.0 nH at the same Q, which raises Re(Z_E) to about 840 Ohm, the pad was cut to 0.12 pF so that a
+   large pad does not pull Re(Z_E) down at resonance, and the ballast was cut to 19.3 Ohm so that
+   ballast and inductor still drop 119 mV at 3.45 mA. The worst case is now 13.6 dB (high) and 9.6 dB
+   (low), both at ss, 1.35 V, 85 C.
 
 DAC current budget
    In DC runs of the DAC schematic, unit branches of 25 uA would have drawn 0.54 mA in high mode at band 7 against the 0.4 mA budget.
@@ -85,6 +113,27 @@ Duplicate instance names
 
 Project and benches
 -------------------
+
+Tail-noise bench checks that could not fire
+   Two of the tail-noise bench's void checks never tripped. ngspice returns the last element for an
+   index past the end of a vector, so a noise run with two points passed as three, and vector(3)
+   starts as 0, 1, 2 and not as zeros, so the rppd noise check read a nonzero value. The bench now
+   counts the points of each noise run and clears its vectors before use.
+
+Slow transients on the extracted core
+   Magic extracts each finger of the 34-finger bank switches as a device of its own, so the first
+   extracted core held 244 PSP instances where the schematic has 13, and the startup bench took
+   about 16 CPU-minutes a run. Under a crossing run of 14 jobs on 8 cores every startup run passed
+   the 30-minute limit and gave no figure. layout/extract.py now merges parallel fingers into one
+   device with their widths, finger count and drawn junctions summed, the form in which the kit's
+   MOS model expects extracted junctions. A run now takes about 10 CPU-minutes. The merged switches
+   raised the core bench's top carrier at the slow corner from 2.580 to 2.597 GHz; the per-finger
+   form had added about 16 MHz of loss of its own.
+
+A band-weight fault that changed nothing
+   A first form of the band-weight fault moved unit 0 to bit 1 and a bit-1 unit to bit 0. The units
+   are identical, so the bits still switched one and two units, and no row could catch it. The
+   fault moves unit 1 to bit 0, so that bit 0 switches two units and bit 1 one.
 
 Kit variable in the environment
    With PDK set to another kit in the environment, a Makefile default of PDK ?= picked that kit's

@@ -3,12 +3,12 @@
 A differential LC VCO hard macro for the Bluetooth Low Energy radio of a wearable patch, on IHP
 SG13G2 with one supply of 1.35 to 1.65 V. The core is a quasi-tapped npn13G2 cross-coupled pair on a
 tank of a 2.0 nH lumped inductor, sg13_hv accumulation varactors and a 3-bit switched-MIM band bank.
-A 3-bit bias DAC trades phase noise against current: high mode is code 7 (3.0 mA of core current in
-the centre band) and low mode is code 2 (1.125 mA). The DAC current also tracks the band code, which
-holds the swing nearly constant across the bands. The tail source uses resonant inductive
-degeneration (RID): the tail's emitter inductor resonates at 2f0 with its padded base-emitter
+A 3-bit bias DAC trades phase noise against current: high mode is code 7 (2.6 mA of core current in
+the centre band at tt) and low mode is code 2 (1.1 mA). The DAC current also tracks the band code,
+which holds the swing nearly constant across the bands. The tail source uses resonant inductive
+degeneration (RID): the tail's emitter inductor resonates near 2f0 with its padded base-emitter
 capacitance, which keeps tail noise near 2f0 out of the tank. An AC-coupled CML buffer drives the
-prescaler.
+prescaler. The core is drawn in Magic and simulated from its extracted netlist.
 
 ```
  vcc ─┬──────────────── ind_tank (2.0 nH diff, Q 10, centre tap) ───┐
@@ -24,33 +24,44 @@ prescaler.
 
 ## Results
 
-Figures from `signoff run signoff/vco.toml` of 2026-12-23 (verdict SIGNOFF OPEN), every one from the
-schematic netlists with estimated wire loads. No layout is drawn yet, so the rows that the
-specification holds on the extracted core are met on the schematic only. Corners: tt (1.5 V, 27 C),
-slow (ss, 1.35 V, -20 C, passives and HBT wcs) and fast (ff, 1.65 V, 85 C, passives and HBT bcs).
+Figures from the `.ci/run` of 2026-12-24 on a fresh clone: `signoff run signoff/vco.toml` (verdict
+SIGNOFF OPEN, the open items are in signoff/pending) and `signoff run signoff/vco_core.toml`
+(SIGNOFF PASS, with DRC, LVS and the core row). Every whole-macro bench simulates the drawn core from its extracted netlist, with
+the schematics of tail_rid, bias_dac and cml_buf and estimated loads for the wiring between blocks;
+the view column says which. Corners: tt (1.5 V, 27 C), slow (ss, 1.35 V, -20 C, passives and HBT
+wcs) and fast (ff, 1.65 V, 85 C, passives and HBT bcs). iref is 25 uA at every corner, and 25 uA
+plus or minus 5 % where a row says so. The margin is that of the worst corner. doc/crossings.rst
+gives the same rows at the twelve crossings of the specification's ranges.
 
-| Row | Limit | tt | slow | fast | Status |
-|---|---|---|---|---|---|
-| lowest carrier, each mode (band_low) | 2.35 GHz max | 2.224 | 2.141 | 2.320 | met, schematic |
-| highest carrier, each mode (band_high) | 2.53 GHz min | 2.693 | 2.600 | 2.798 | met, schematic |
-| least adjacent-band overlap (band_overlap) | 1 MHz min | 35.7 | 29.4 | 42.5 | met, schematic |
-| start-up to within 10%, low mode (startup) | 300 ns max | 120.2 | 134.7 | 105.4 | met, schematic |
-| tail noise at 2f0 below plain tail, high mode | 12 dB min | 15.7 | 16.8 | 14.5 | met, schematic |
-| tail noise at 2f0 below plain tail, low mode | 8 dB min | 10.5 | 11.6 | 9.3 | met, schematic |
-| peak core V_CE, high mode (vce_peak) | 1.45 V max | 0.918 | 0.971 | 0.855 | met, schematic |
-| peak forward core V_BC, high mode (vbc_peak) | 0.5 V max | 0.449 | 0.437 | 0.474 | met, schematic |
-| V_BC with mismatch, 10 samples at tt (vbc_mismatch) | 0.5 V max | 0.458 worst | | | met, schematic |
-| supply current, high mode (idd_high) | 7.5 mA max | 4.26 | | | met, schematic |
-| supply current, low mode (idd_low) | 3.2 mA max | 1.93 | | | met, schematic |
-| prescaler drive, weaker mode (function_typ, function) | 300 mVpp min | 512 | 551 | 455 | met, schematic |
-| phase noise at 1 MHz, high mode (pn_high) | -112 dBc/Hz max | | | | not built (model) |
-| phase noise at 1 MHz, low mode (pn_low) | -102 dBc/Hz max | | | | not built (model) |
-| model swing against transistors (model_swing) | 15% max | | | | not built (model) |
-| stretch: phase noise, high mode | -116 dBc/Hz max | | | | not built (model) |
+| Row | Limit | tt | slow | fast | Worst margin | View |
+|---|---|---|---|---|---|---|
+| lowest carrier, each mode (band_low) | 2.35 GHz max | 2.206 | 2.126 | 2.299 | 51 MHz | extracted core |
+| highest carrier, each mode (band_high) | 2.53 GHz min | 2.677 | 2.593 | 2.772 | 63 MHz | extracted core |
+| least adjacent-band overlap (band_overlap) | 1 MHz min | 26.6 | 21.1 | 32.4 | 20.1 MHz | extracted core |
+| highest carrier of the core alone (core_band_high) | 2.53 GHz min | 2.682 | 2.597 | 2.777 | 67 MHz | extracted core |
+| start-up to within 10 %, low mode (startup) | 300 ns max | 114.2 | 128.1 | 101.4 | 172 ns | extracted core |
+| the same, ss, 1.35 V, 85 C, iref -5 % (startup_slow_hot_iref_low) | 300 ns max | | 154.6 | | 145 ns | extracted core |
+| tail noise at 2f0 below the same tail undegenerated, high mode | 12 dB min | 14.62 | 15.55 | 13.74 | 1.74 dB | schematic |
+| tail noise at 2f0 below the same tail undegenerated, low mode | 8 dB min | 10.90 | 11.56 | 10.21 | 2.21 dB | schematic |
+| peak core V_CE, high mode (vce_peak) | 1.45 V max | 0.913 | 0.964 | 0.850 | 0.486 V | extracted core |
+| peak forward core V_BC, high mode (vbc_peak) | 0.5 V max | 0.386 | 0.384 | 0.401 | 99 mV | extracted core |
+| the same, ff, 1.65 V, -20 C, iref +5 % (vbc_fast_cold_iref_high) | 0.5 V max | | | 0.448 | 52 mV | extracted core |
+| V_BC with mismatch, 10 samples at tt (vbc_mismatch) | 0.5 V max | 0.397 worst | | | 103 mV | extracted core |
+| least tail V_CE over the cycle, high mode (tail_vce) | 0.3 V min | 0.546 | 0.337 | 0.768 | 37 mV | extracted core |
+| supply current, high mode (idd_high) | 7.5 mA max | 3.80 | | | 3.70 mA | extracted core |
+| supply current, low mode (idd_low) | 3.2 mA max | 1.93 | | | 1.27 mA | extracted core |
+| prescaler drive, weaker mode (function_typ, function) | 300 mVpp min | 507 | 551 | 445 | 145 mVpp | extracted core |
+| phase noise at 1 MHz, high mode (pn_high) | -112 dBc/Hz max | | | | not built | model |
+| phase noise at 1 MHz, low mode (pn_low) | -102 dBc/Hz max | | | | not built | model |
+| model swing against transistors (model_swing) | 15 % max | | | | not built | model |
+| stretch: phase noise, high mode | -116 dBc/Hz max | | | | not built | model |
 
 The band, stress and startup benches run bands 0 and 7 where the worst case can lie in either,
-and the band edges are taken per mode, so that each mode covers the band on its own. What is not
-yet built is listed in signoff/pending, which CI prints.
+and the band edges are taken per mode, so that each mode covers the band on its own. Every band
+point must also swing 0.1 Vpp or more, so that a dead tank can't pass for a carrier. The stress
+bench with 10 mismatch samples at the fast-cold crossing with iref 5 % high gave 0.458 V at worst
+(doc/crossings.rst). At the crossings the thinnest margin is the low-mode prescaler drive at ss,
+1.35 V, 85 C with iref 5 % low: 304 mVpp against 300.
 
 ## Ports
 
@@ -58,42 +69,78 @@ yet built is listed in signoff/pending, which CI prints.
 |---|---|---|---|
 | vcc, vss | supply | 1.35 to 1.65 V | one supply for every block |
 | en | in | CMOS to vcc | 1 runs the VCO, 0 stops the core, buffer and DAC branch current |
-| bias[2:0] | in | CMOS to vcc | core current 0.3 mA x (1 + code) x (1 + band/16) |
+| bias[2:0] | in | CMOS to vcc | core current about (0.42 + 0.24 x code) mA x (1 + band/16) at tt |
 | band[2:0] | in | CMOS to vcc | band code, 0 is the highest frequency |
 | vtune | in | 0.2 to 1.1 V | fine tuning, frequency rises with vtune |
-| iref | in | 25 uA into the pin | bias reference |
+| iref | in | 25 uA plus or minus 5 %, into the pin | bias reference |
 | outp, outn | out | CML, about vcc - 0.15 V | prescaler drive |
 
 ## Blocks
 
 | Block | Contents |
 |---|---|
-| vco_core | npn13G2 pair (Nx 4 each), MIM taps of 400 fF and 55 fF (n about 1.2), 4 kOhm rppd base bias from vcc, six sg13_hv_svaricap devices coupled through 4 pF per side with 5 kOhm gate bias, 0.21 pF trim cap, 3-bit bank of seven MIM units (0.095 pF step each) with 340 um sg13_hv_nmos switches and hv inverter drivers |
-| tail_rid | 12 npn13G2 of Nx 5 with a 26 Ohm ballast bypassed by 8 pF, 0.29 pF pad from base to emitter, 5 pF base decoupling behind 150 Ohm |
-| bias_dac | iref diode of 16 npn, unit branches of 4 npn with 0.2 V of emitter degeneration (1 + 1 + 2 + 4 units), source-degenerated hv PMOS turnaround with band fingers of 1/16, 1/8 and 1/4, replica of 5 npn, 25 uA buffer branch, en gating |
+| vco_core | npn13G2 pair as two Nx 2 halves a side, drawn A B B A between dummies; MIM taps of 400 fF and 55 fF (n about 1.2); 4 kOhm rppd base bias from vcc; six sg13_hv_svaricap devices coupled through 4 pF per side with 5 kOhm gate bias; 0.16 pF trim cap; 3-bit bank of seven MIM units (18 um coupling caps, 13 um off-state cap across the switch, 0.096 pF step) with 340 um sg13_hv_nmos switches and hv inverter drivers |
+| tail_rid | 12 npn13G2 of Nx 5 with a 19.3 Ohm ballast bypassed by 8 pF, 0.12 pF pad from base to emitter, 5 pF base decoupling behind 150 Ohm |
+| bias_dac | iref diode of 16 npn; an always-on unit of 7 npn beside binary bits of 4, 8 and 16 npn, each with 0.2 V of emitter degeneration; source-degenerated hv PMOS turnaround with band fingers of 1/16, 1/8 and 1/4; replica of 5 npn with 415 Ohm; 25 uA buffer branch; en gating |
 | cml_buf | 15 fF coupling caps, 20 kOhm base bias, npn13G2 pair (Nx 1), 0.5 mA tail of two Nx 10, 600 Ohm rppd loads |
-| ind_tank, ind_rid | lumped models: 2.0 nH, Q 10 at 2.44 GHz, centre tap; 2.8 nH, Q 5 at 4.88 GHz |
+| ind_tank, ind_rid | lumped models: 2.0 nH, Q 10 at 2.44 GHz, centre tap; 5.0 nH, Q 5 at 4.88 GHz |
 
-The bank's Q when on is 30 at tt in a core-only AC run of the schematic, below the 40 of the plan, because a larger switch raised R_p in
-band 7 and with it the peak V_BC. In transient benches the well diode of the kit's varicap is held
-at constant junction potential (tlevc = 1), because its model stops the simulator above about 45 C.
+The always-on unit sets the ratio of code 7 to code 2 at 2.33, so that V_BC at the fast-cold
+crossing with iref 5 % high and low-mode start-up at the slow-hot crossing with iref 5 % low both
+hold. Code 0 then gives about 0.52 mA in band 4, near the oscillation threshold at tt. In transient
+benches the well diode of the kit's varicap is held at constant junction potential (tlevc = 1),
+because its model stops the simulator above about 45 C.
+
+## The drawn core
+
+![vco_core layout](doc/vco_core_layout.png)
+
+The picture is made by `make picture` (layout/picture.py) from the GDS that `make layout` builds
+from layout/vco_core.tcl. The core is 277 by 183 um.
+
+The pair is drawn as dummy, Q1A, Q2A, Q2B, Q1B, dummy. The taps, base resistors, varactor coupling
+caps and varicaps of the cp side mirror those of the cn side about the vertical centre line, and
+the seven bank units stand in one row, ordered by bit 2 1 2 0 2 1 2. The tank terminals cp and cn
+are labelled on TopMetal2, where the lumped inductor lands. Magic can't extract the kit's varicap,
+so layout/extract.py builds the netlist that is simulated from Magic's flat extraction, with the
+schematic's varicap and npn instances in place of what Magic sees there.
+
+| Figure of the drawn core | Value | Budget or rule | From |
+|---|---|---|---|
+| capacitance added on cp beyond the schematic | 85.1 fF | 120 fF (design review DR14) | `make layout` (layout/extract.py) |
+| capacitance added on cn beyond the schematic | 96.3 fF | 120 fF | `make layout` |
+| farthest point of an N+ area outside a well from a substrate tie | 12.43 um | 20 um (LU.b) | `make rules` |
+| least space beside a wide Metal1 line | 1.15 um | 0.22 um (M1.e) | `make rules` |
+| least space beside a wide Metal2, Metal3, Metal5 line | 0.90, 1.40, 1.00 um | 0.24 um (Mn.e) | `make rules` |
+| least space beside a Metal5 line wider than 10 um | 1.40 um | 0.6 um (M5.f) | `make rules` |
+| least space beside a wide Metal4 or TopMetal2 line | none within 2.4 and 50 um | 0.24, 5 um | `make rules` |
+
+Most of what the drawing costs in frequency sits behind the series caps, where the per-side figure
+does not show it: on the bank plates inside each switch and on the varactor gates. The bank's
+off-state cap and the trim cap were cut to give it back (doc/failures.rst). The varicap's own
+interdigitated Metal1 (about 10 fF between its gates and 10 fF from each gate to the well, per
+device) is kept in the extracted netlist on top of the kit's varicap model, which may count it
+twice. That errs towards a lower band and a smaller tuning span.
 
 ## Running it
 
 The project needs `signoff` (the sign-off command, which judges every row of the specification),
-ngspice 45, xschem, GNU make, Python 3 and the IHP SG13G2 kit under `$PDK_ROOT`. The two commands
-below do all set-up (Python packages from requirements.txt, netlists from the xschem schematics)
+ngspice 45, xschem, Magic, GNU make, Python 3, a Python with the klayout module in `$PYTHON_EXE`,
+and the IHP SG13G2 kit under `$PDK_ROOT`. The two commands below do all set-up (Python packages
+from requirements.txt, netlists from the xschem schematics, the core's GDS and extracted netlist)
 on a fresh machine.
 
 | Command | What it does |
 |---|---|
 | `make osc` | the main job: the whole VCO into the prescaler input at the typical corner |
-| `make test` | the project's tests (the measurement code of the benches) |
+| `make test` | the project's tests (bench measurement code, the core's extraction and rule scripts) |
 
-`.ci/run` runs `make test` and then `signoff run signoff/vco.toml`, which simulates every bench at
-the typical, slow and fast corners and holds each figure to the specification. Only a last line of
-`SIGNOFF PASS` is a sign-off. `SIGNOFF OPEN` means that every failing item is listed in
-signoff/pending with its reason.
+`.ci/run` runs `make test`, builds the core with `make layout`, and then runs `signoff run` whole on
+every configuration in signoff/: vco.toml (the macro, kind models, with the extracted core) and
+vco_core.toml (the drawn core alone, kind analog, with DRC, LVS and core_band_high). Only a last
+line of `SIGNOFF PASS` is a sign-off. `SIGNOFF OPEN` means that every failing item is listed in
+signoff/pending with its reason. Other targets: `make crossings` (every block's shortest bench at
+every crossing, outside CI, about 30 minutes on 7 cores), `make rules` and `make picture`.
 
 ## Layout of the repository
 
@@ -101,9 +148,11 @@ signoff/pending with its reason.
 |---|---|
 | cells/ | leaf schematics (xschem): vco_core and cml_buf are hand-written, bias_dac and tail_rid are written by cells/gen_sch.py |
 | spice/ | the top level (vco.spice) and the lumped inductor models (inductors.lib) |
+| layout/ | the core's Magic script, the PCell writer, the own extraction, the rule measurement and the picture script |
 | benches/ | ngspice decks, bench fixtures and the measurement scripts run after the decks |
-| signoff/ | the sign-off configuration, the locked limits and the pending list |
-| doc/ | design review table and design failure notes |
-| tests/ | tests of the measurement code, test inputs and planted faults |
+| signoff/ | the sign-off configurations, the locked limits and the pending list |
+| crossings/ | the runner of the crossing benches |
+| doc/ | design review, design failures, corners and crossings, layout picture |
+| tests/ | tests of the measurement and layout scripts, test inputs and planted faults |
 
-The phase-noise model (model/) and the drawn core (layout/) are not built yet.
+The phase-noise model (model/) and the datasheet are not built yet.
