@@ -37,7 +37,7 @@ signoff: netlists
 osc: setup netlists
 	signoff sim signoff/vco.toml osc --corner tt
 
-# every block's shortest bench at every crossing, outside CI (about 20 minutes on 6 cores)
+# every block's shortest bench at every crossing, outside CI (about 17 minutes with CROSSING_JOBS=7)
 crossings: setup netlists layout
 	$(PYTHON) crossings/run.py
 

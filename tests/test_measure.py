@@ -13,21 +13,13 @@ sys.path.insert(0, str(ROOT / "benches"))
 
 import measure  # noqa: E402
 from measure import MeasureError  # noqa: E402
+from printed import figures  # noqa: E402
 
 
 def run_post(script, folder):
     env = dict(os.environ, SIGNOFF_DIR=str(folder))
     return subprocess.run([sys.executable, f"benches/{script}"], cwd=ROOT, env=env,
                           capture_output=True, text=True)
-
-
-def figures(stdout):
-    found = {}
-    for line in stdout.splitlines():
-        name, sep, value = line.partition(" = ")
-        if sep:
-            found[name] = float(value)
-    return found
 
 
 # band sweep

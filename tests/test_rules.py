@@ -8,20 +8,12 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "tests" / "cases"))
 
 import rules_cases  # noqa: E402
+from printed import figures  # noqa: E402
 
 
 def run_rules(path, top=rules_cases.TOP):
     return subprocess.run([sys.executable, "layout/rules.py", str(path), top], cwd=ROOT,
                           capture_output=True, text=True)
-
-
-def figures(stdout):
-    found = {}
-    for line in stdout.splitlines():
-        name, sep, value = line.partition(" = ")
-        if sep:
-            found[name] = float(value)
-    return found
 
 
 def measured(name, folder):

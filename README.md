@@ -140,7 +140,7 @@ every configuration in signoff/: vco.toml (the macro, kind models, with the extr
 vco_core.toml (the drawn core alone, kind analog, with DRC, LVS and core_band_high). Only a last
 line of `SIGNOFF PASS` is a sign-off. `SIGNOFF OPEN` means that every failing item is listed in
 signoff/pending with its reason. Other targets: `make crossings` (every block's shortest bench at
-every crossing, outside CI, about 30 minutes on 7 cores), `make rules` and `make picture`.
+every crossing, outside CI, about 17 minutes with CROSSING_JOBS=7), `make rules` and `make picture`.
 
 ## Layout of the repository
 
