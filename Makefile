@@ -66,3 +66,48 @@ rules: setup layout
 
 picture: setup layout
 	$(PYTHON) layout/picture.py build/gds/vco_core.gds vco_core doc/vco_core_layout.png
+
+# datasheet sweeps and plots, outside CI; the startup bench runs at tt alone (about 10 CPU-minutes)
+# phase noise of every bias code at every corner, outside CI: writes doc/pn_sweep_results.rst
+# and the phase-noise plots
+.PHONY: pn-sweep
+pn-sweep: setup netlists layout
+	$(PYTHON) -m model.sweep --run
+	$(PYTHON) plots/pn.py
+
+.PHONY: tuning tail-sweep startup-envelope
+tuning: setup netlists layout
+	$(PYTHON) sweeps/run.py tuning
+	$(PYTHON) plots/tuning.py
+
+tail-sweep: setup netlists
+	$(PYTHON) sweeps/run.py tail_sweep
+	$(PYTHON) plots/tail_noise.py
+
+startup-envelope: setup netlists layout
+	$(PYTHON) sweeps/run.py startup_sweep tt
+	$(PYTHON) plots/startup.py
+
+# schematic pictures: the kit's rppd label calls expr_eng, which this xschem can't evaluate, so
+# each resistance is worked out from the symbol's own formula before the SVG is printed. A
+# full-colour PNG of the larger sheets runs to 350 kB, so the palette is cut to 128 colours.
+SCHEMATIC_PICTURES := $(CELLS:%=doc/schematics/%.png)
+RPPD_VALUES := regexp {value="expr_eng\((.*)\)"} [xschem getprop symbol sg13g2_pr/rppd.sym template] -> formula; \
+  foreach i [split [xschem instance_list] \n] {if {[lindex $$i 1] eq {sg13g2_pr/rppd.sym}} {set e $$formula; \
+  foreach p {w l b m} {set e [string map [list @$$p [xschem getprop instance [lindex $$i 0] $$p]] $$e]}; \
+  xschem setprop instance [lindex $$i 0] value [to_eng [expr $$e]] fast}}
+
+.PHONY: schematics
+schematics: $(SCHEMATIC_PICTURES)
+
+doc/schematics/%.png: cells/%.sch
+	@mkdir -p $(dir $@) build/schematics $(HOME)/.xschem
+	rm -f build/schematics/$*.svg
+	xschem -q -x --rcfile $(XSCHEMRC) --tcl 'set dark_colorscheme 0' \
+	  --command '$(RPPD_VALUES); xschem zoom_full; xschem print svg $(abspath build/schematics/$*.svg); exit' \
+	  $< >build/schematics/$*.log 2>&1
+	@test -s build/schematics/$*.svg || { cat build/schematics/$*.log; echo "no picture of $*"; exit 1; }
+	@! grep -qi 'error' build/schematics/$*.log || { cat build/schematics/$*.log; exit 1; }
+	rsvg-convert -w 1600 -b white build/schematics/$*.svg -o build/schematics/$*.png
+	magick build/schematics/$*.png +dither -colors 128 PNG8:$@
+	@test $$(stat -c %s $@) -lt 300000 || { echo "$@ is 300 kB or more"; exit 1; }

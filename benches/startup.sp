@@ -8,8 +8,8 @@
 ven en_drive 0 pulse(0 {vdd} 5n 100p 100p 1 2)
 iac cp cn dc 0 ac 1
 
-* tank noise, white and seeded, sigma^2 = density / (2 x 10 ps)
-inoise cp cn dc 0 trrandom(2 10p 0 {sigma} 0)
+* tank noise, white and seeded, sigma^2 = density / (2 x 20 ps)
+inoise cp cn dc 0 trrandom(2 20p 0 {sigma} 0)
 
 .control
 set num_threads=1
@@ -34,7 +34,7 @@ foreach band 7 0
   end
   noise v(cp,cn) iac lin 201 2.0g 2.9g
   let density = vecmax(noise1.onoise_spectrum)^2 / $rp_ohm^2
-  let sig = sqrt(density / 20p)
+  let sig = sqrt(density / 40p)
   echo "tank band $band rp $rp_ohm ohm, noise $&density A2/Hz, sigma $&sig A"
   set sigma_a = "$&sig"
   destroy all
@@ -45,7 +45,7 @@ foreach band 7 0
     altermod xvco.xcore.xcvar$n:dsubw tlevc=1
   end
   save v(cp) v(cn) v(en)
-  tran 10p 330n 0 10p
+  tran 20p 330n 0 20p
   let vdiff = v(cp) - v(cn)
   wrdata startup_b{$band}.dat vdiff v(en)
   destroy all

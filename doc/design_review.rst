@@ -54,10 +54,16 @@ finding, the fix taken into the design, and the bench or test that covers it.
      - Swing comparison at code 0, slow corner: k near 1 makes the model's swing error exceed 20% for a
        2% error in k.
      - serious
-     - Comparison at band 4, vtune 0.65 V; tanh describing function with r_e, r_b and Cpi; a decaying
-       code agrees only where the model's k is below 1; 200 ns runs from a kick, and an unsettled run
-       fails.
-     - Not built yet: comes with the model (row model_swing, listed in signoff/pending).
+     - Comparison at band 4, vtune 0.65 V; tanh describing function with r_e, r_b, the device's own
+       g_m and the measured tap ratio (Cpi included); a decaying code agrees only where the model's k
+       is below 1; 200 ns runs from a kick near the predicted swing, and a run whose envelope moves by
+       more than 1 % over its last 20 ns fails. The always-on unit of DR11 had put code 0 at k 1.005
+       at the slow corner; it was cut from 7 to 6 npn, which puts code 0 at k 0.90 at slow and code 1
+       at 1.16 at fast.
+     - model bench at every corner (row model_swing); tests/test_model.py for the error measure (zero
+       against zero, zero against 10 mV in both orders, unequal swings in both orders), the envelope
+       (settled, still moving, decayed, decayed into the simulator's floor) and garbled or missing
+       simulation output.
    * - DR6
      - Band overlap at the slow corner, bands 6 and 7, was 1.9 to 2.3 MHz against 1 MHz with a varicap
        ratio of 1.31, and a fixed capacitance below 0.12 pF pushed band 7 above 2.35 GHz at the fast
@@ -78,9 +84,15 @@ finding, the fix taken into the design, and the bench or test that covers it.
      - The phase-noise budget under-counted the base-resistance term (c about 0.3) and the FM term at
        vtune 0.2 V.
      - moderate
-     - c from the kit's r_B at each corner, FM term from the local C-V slope, gate-bias resistors of
-       5 kOhm or less, phase noise at three tuning points.
-     - Not built yet: comes with the model (rows pn_high, pn_low, listed in signoff/pending).
+     - c from the kit's r_B at each corner (r_BX with its temperature law plus the operating point's
+       r_BI), FM term from the local tuning slope and the noise density that .noise finds at each
+       varactor gate, gate-bias resistors of 4.97 kOhm, phase noise at band 0 and vtune 1.1 V, band 4
+       and 0.65 V, band 7 and 0.2 V.
+     - model bench at every corner (rows pn_high, pn_low, stretch pn_high_stretch), which prints every
+       noise term at each tuning point; tests/test_model_kit.py, which checks the r_B that the model
+       uses against the base-resistance contributions of .noise on a kit device at -20, 27 and 85 C;
+       tests/test_model.py for each noise term against a known answer; the fault dac_unit_on_bit0,
+       which pn_low catches.
    * - DR9
      - The CI time budget left out the mismatch runs and the fault reruns, and a whole-VCO transient
        from en is too costly for the band bench.
@@ -120,9 +132,10 @@ finding, the fix taken into the design, and the bench or test that covers it.
      - Peak forward V_BC at ff, 1.65 V, -20 C, code 7, band 7 reached 0.505 V, because band tracking
        overshoots where the bank switch has its least resistance.
      - serious
-     - The DAC's code 7 over code 2 ratio is cut from 2.67 to 2.33 by an always-on unit of 1.75 bit
-       units beside binary bits of 4, 8 and 16 npn (2.59 mA at code 7 and 1.11 mA at code 2 in band 4
-       at tt). The bits stay binary.
+     - The DAC's code 7 over code 2 ratio is cut from 2.67 by an always-on unit beside binary bits of
+       4, 8 and 16 npn. The unit was first 7 npn (ratio 2.33) and is now 6 npn (ratio 2.42, 2.69 mA at
+       code 7 and 1.11 mA at code 2 in band 4 at tt), so that code 0 stays below oscillation (DR5).
+       The bits stay binary.
      - row vbc_fast_cold_iref_high of signoff/vco.toml (stress bench at ff, 1.65 V, -20 C, iref +5 %).
    * - DR12
      - iref had no tolerance. At +20 % V_BC reached 0.571 V, and at ss, 1.35 V, 85 C the low-mode
@@ -162,14 +175,11 @@ finding, the fix taken into the design, and the bench or test that covers it.
 Status
 ------
 
-In the signoff runs recorded in the README, every bench named above for DR1 to DR4, DR6, DR7 and
-DR10 to DR15, SR1 and SR2 ran at the tt, slow and fast corners, on the extracted core where the row
-asks for it, and its rows were met. doc/crossings.rst records the crossing runs. DR5 and DR8 stay
-open, and are listed in signoff/pending: the model, and with it the rows model_swing, pn_high and
-pn_low, is not built yet.
-The always-on unit of DR11 puts code 0 at about 0.52 mA in band
-4 (tt), near the oscillation threshold, so the comparison of DR5 must expect a code 0 that grows
-slowly at some corners and decays at others.
+In the signoff run recorded in the README, every bench named above ran at the tt, slow and fast
+corners, on the extracted core where the row asks for it, and its rows were met. DR5 and DR8 are
+closed by the model bench and its tests. doc/crossings.rst records the crossing runs, which were made
+before the always-on unit went from 7 to 6 npn and were not repeated; the rows of signoff/vco.toml
+at the binding crossings (vbc_fast_cold_iref_high, startup_slow_hot_iref_low) ran with the new unit.
 
 For DR9, the whole .ci/run on a fresh clone took 1594 s of wall time on 8 cores: 1539 s and 104
 CPU-minutes for signoff/vco.toml with its two faults, and 43 s for signoff/vco_core.toml. The model

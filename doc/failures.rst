@@ -60,6 +60,15 @@ V_BC at the fast-cold crossing
    the PMOS diode widened by 1.25 so that code 2 keeps its current. The same run gave 0.458 V, and
    low-mode start-up at ss, 1.35 V, 85 C with iref 5 % low went from 168 to 146 ns.
 
+Code 0 at the oscillation threshold
+   With the always-on unit of 7 npn, the model bench at the slow corner gave code 0 a loop gain of
+   1.005 in band 4 and a predicted swing of 9.4 mV, while the transistors' kicked transient decayed:
+   a swing error of 100 % (row model_swing, limit 15 %). Code 1 over code 0 was only 1.57, less than
+   the spread of the loop gain between -20 and 85 C. The unit was cut to 6 npn and the PMOS diode
+   narrowed from 86.1 to 80.4 um, so that code 2 keeps 1.11 mA in band 4. Code 0 is now at 0.90 at
+   slow, code 1 at 1.16 at fast, the worst error is 5.4 %, and the stress bench at ff, 1.65 V,
+   -20 C with iref 5 % high gave 0.466 V (0.448 V with the unit of 7).
+
 Tail-noise suppression against the fair reference
    Against the tail_rid cell itself with its emitter at vss, the first tail gave 11.5 dB in high mode
    at the fast corner and 7.9 dB in low mode at ss, 1.35 V, 85 C (limits 12 and 8 dB, with the DAC
@@ -134,6 +143,32 @@ A band-weight fault that changed nothing
    A first form of the band-weight fault moved unit 0 to bit 1 and a bit-1 unit to bit 0. The units
    are identical, so the bits still switched one and two units, and no row could catch it. The
    fault moves unit 1 to bit 0, so that bit 0 switches two units and bit 1 one.
+
+Model swing near threshold
+   The first model took g_m as I_C / V_T with V_T = kT/q. It overstated the loop gain near
+   threshold: at the fast corner code 1 came out 5.5 % above the transistors, and at slow code 0 was
+   predicted to oscillate. The small-signal loop gain of the model now uses the device's own g_m at
+   its operating point, which agrees with an AC run of the running core within 0.15 % at every code.
+   The tanh law keeps the emission coefficient times kT/q, and the rest of 1/g_m (high injection)
+   enters as series resistance, which holds the worst error to 5.4 %. The model's swing stays about
+   3 % below the transistors at the top codes, where the tank takes more than (2/pi) I R_p.
+
+Noise at a single frequency
+   A .noise run over one frequency gives no integrated-noise plot, so the step back to the previous
+   plot landed on the constants and every gate-noise figure came out empty. The model decks read the
+   spectrum from the current plot, as a scalar, and a result line without a number fails the bench.
+
+Decayed envelope at the simulator's floor
+   The envelope test first asked a decayed run to fall monotonically over its last 20 ns. At the
+   fast corner code 0 rang down to about 1e-13 V, where the envelope wanders up and down, so the run
+   was refused as unsettled. A run that ends below 5 % of its kicked amplitude now counts as decayed.
+
+CI time with the model bench
+   The model bench adds about 9 CPU-minutes a corner (eight 200 ns transients of the whole macro),
+   and an estimate of the whole .ci/run came to about 31 minutes against 30. The startup bench, the
+   longest job at about 10 CPU-minutes a run, injected its seeded tank noise every 10 ps. It now
+   injects every 20 ps at the same density, which halved its run time (780 to 402 s of wall time for
+   the two runs at tt) and moved t_settle at tt from 115.6 to 116.8 ns and the final swing by 1.2 %.
 
 Kit variable in the environment
    With PDK set to another kit in the environment, a Makefile default of PDK ?= picked that kit's

@@ -1,0 +1,67 @@
+import os
+import subprocess
+import sys
+from concurrent.futures import ThreadPoolExecutor
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+OUT = ROOT / "build" / "sweeps"
+CONFIG = "build/sweeps/vco.toml"
+CORNERS = ("tt", "slow", "fast")
+
+# the startup deck gets a bench of its own, because signoff sim runs the slow-hot crossing
+# of the signed-off startup rows as well, at every corner
+BENCHES = {
+    "tuning": ("sweeps/tuning.sp", None, 40),
+    "tail_sweep": ("sweeps/tail_sweep.sp", None, 5),
+    "startup_sweep": ("benches/startup.sp", "python3 benches/startup_post.py", 30),
+}
+
+
+def write_config():
+    lines = ['include = "signoff/vco.toml"']
+    for name, (deck, post, minutes) in BENCHES.items():
+        lines += ["", "[[bench]]", f'name = "{name}"', f'deck = "{deck}"', f"minutes = {minutes}"]
+        if post:
+            lines.append(f'post = "{post}"')
+    (OUT / "vco.toml").write_text("\n".join(lines) + "\n")
+
+
+def command_of(bench, corner):
+    return ["signoff", "sim", CONFIG, bench, "--corner", corner, "--samples", "0",
+            "--out", f"build/sweeps/{bench}_{corner}"]
+
+
+def run(bench, corner):
+    result = subprocess.run(command_of(bench, corner), cwd=ROOT, capture_output=True, text=True)
+    log = result.stdout + result.stderr + f"\nexit {result.returncode}\n"
+    (OUT / f"{bench}_{corner}.log").write_text(log)
+    return result.returncode
+
+
+def main():
+    if len(sys.argv) < 2 or sys.argv[1] not in BENCHES:
+        sys.exit(f"usage: run.py {{{','.join(BENCHES)}}} [corner ...]")
+    bench = sys.argv[1]
+    corners = sys.argv[2:] or list(CORNERS)
+    unknown = [name for name in corners if name not in CORNERS]
+    if unknown:
+        sys.exit(f"unknown corner {', '.join(unknown)}")
+
+    OUT.mkdir(parents=True, exist_ok=True)
+    write_config()
+
+    # two corners at a time at most, one ngspice thread each
+    jobs = min(int(os.environ.get("SWEEP_JOBS", "2")), 2)
+    with ThreadPoolExecutor(jobs) as pool:
+        codes = list(pool.map(lambda corner: run(bench, corner), corners))
+
+    failed = 0
+    for corner, code in zip(corners, codes):
+        print(f"{' '.join(command_of(bench, corner))}: exit {code}, log build/sweeps/{bench}_{corner}.log")
+        failed += code != 0
+    return 1 if failed else 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -3,12 +3,14 @@
 A differential LC VCO hard macro for the Bluetooth Low Energy radio of a wearable patch, on IHP
 SG13G2 with one supply of 1.35 to 1.65 V. The core is a quasi-tapped npn13G2 cross-coupled pair on a
 tank of a 2.0 nH lumped inductor, sg13_hv accumulation varactors and a 3-bit switched-MIM band bank.
-A 3-bit bias DAC trades phase noise against current: high mode is code 7 (2.6 mA of core current in
+A 3-bit bias DAC trades phase noise against current: high mode is code 7 (2.7 mA of core current in
 the centre band at tt) and low mode is code 2 (1.1 mA). The DAC current also tracks the band code,
 which holds the swing nearly constant across the bands. The tail source uses resonant inductive
 degeneration (RID): the tail's emitter inductor resonates near 2f0 with its padded base-emitter
 capacitance, which keeps tail noise near 2f0 out of the tank. An AC-coupled CML buffer drives the
-prescaler. The core is drawn in Magic and simulated from its extracted netlist.
+prescaler. The core is drawn in Magic and simulated from its extracted netlist. Phase noise is an
+estimate from .noise and a Python model whose parameters come from block simulations at each
+corner. doc/datasheet.rst is the reference manual, with the plots and the schematics.
 
 ```
  vcc ─┬──────────────── ind_tank (2.0 nH diff, Q 10, centre tap) ───┐
@@ -69,7 +71,7 @@ bench with 10 mismatch samples at the fast-cold crossing with iref 5 % high gave
 |---|---|---|---|
 | vcc, vss | supply | 1.35 to 1.65 V | one supply for every block |
 | en | in | CMOS to vcc | 1 runs the VCO, 0 stops the core, buffer and DAC branch current |
-| bias[2:0] | in | CMOS to vcc | core current about (0.42 + 0.24 x code) mA x (1 + band/16) at tt |
+| bias[2:0] | in | CMOS to vcc | core current about (0.38 + 0.25 x code) mA x (1 + band/16) at tt |
 | band[2:0] | in | CMOS to vcc | band code, 0 is the highest frequency |
 | vtune | in | 0.2 to 1.1 V | fine tuning, frequency rises with vtune |
 | iref | in | 25 uA plus or minus 5 %, into the pin | bias reference |
@@ -81,14 +83,14 @@ bench with 10 mismatch samples at the fast-cold crossing with iref 5 % high gave
 |---|---|
 | vco_core | npn13G2 pair as two Nx 2 halves a side, drawn A B B A between dummies; MIM taps of 400 fF and 55 fF (n about 1.2); 4 kOhm rppd base bias from vcc; six sg13_hv_svaricap devices coupled through 4 pF per side with 5 kOhm gate bias; 0.16 pF trim cap; 3-bit bank of seven MIM units (18 um coupling caps, 13 um off-state cap across the switch, 0.096 pF step) with 340 um sg13_hv_nmos switches and hv inverter drivers |
 | tail_rid | 12 npn13G2 of Nx 5 with a 19.3 Ohm ballast bypassed by 8 pF, 0.12 pF pad from base to emitter, 5 pF base decoupling behind 150 Ohm |
-| bias_dac | iref diode of 16 npn; an always-on unit of 7 npn beside binary bits of 4, 8 and 16 npn, each with 0.2 V of emitter degeneration; source-degenerated hv PMOS turnaround with band fingers of 1/16, 1/8 and 1/4; replica of 5 npn with 415 Ohm; 25 uA buffer branch; en gating |
+| bias_dac | iref diode of 16 npn; an always-on unit of 6 npn beside binary bits of 4, 8 and 16 npn, each with 0.2 V of emitter degeneration; source-degenerated hv PMOS turnaround with band fingers of 1/16, 1/8 and 1/4; replica of 5 npn with 415 Ohm; 25 uA buffer branch; en gating |
 | cml_buf | 15 fF coupling caps, 20 kOhm base bias, npn13G2 pair (Nx 1), 0.5 mA tail of two Nx 10, 600 Ohm rppd loads |
 | ind_tank, ind_rid | lumped models: 2.0 nH, Q 10 at 2.44 GHz, centre tap; 5.0 nH, Q 5 at 4.88 GHz |
 
-The always-on unit sets the ratio of code 7 to code 2 at 2.33, so that V_BC at the fast-cold
+The always-on unit sets the ratio of code 7 to code 2 at 2.42, so that V_BC at the fast-cold
 crossing with iref 5 % high and low-mode start-up at the slow-hot crossing with iref 5 % low both
-hold. Code 0 then gives about 0.52 mA in band 4, near the oscillation threshold at tt. In transient
-benches the well diode of the kit's varicap is held at constant junction potential (tlevc = 1),
+hold. Code 0 gives 0.48 mA in band 4, below the oscillation threshold at every corner, where the
+model's swing is held to the transistors. In transient benches the well diode of the kit's varicap is held at constant junction potential (tlevc = 1),
 because its model stops the simulator above about 45 C.
 
 ## The drawn core
@@ -133,14 +135,27 @@ on a fresh machine.
 | Command | What it does |
 |---|---|
 | `make osc` | the main job: the whole VCO into the prescaler input at the typical corner |
-| `make test` | the project's tests (bench measurement code, the core's extraction and rule scripts) |
+| `make test` | the project's tests (bench measurement code, the phase-noise model, the core's extraction and rule scripts) |
 
 `.ci/run` runs `make test`, builds the core with `make layout`, and then runs `signoff run` whole on
 every configuration in signoff/: vco.toml (the macro, kind models, with the extracted core) and
 vco_core.toml (the drawn core alone, kind analog, with DRC, LVS and core_band_high). Only a last
 line of `SIGNOFF PASS` is a sign-off. `SIGNOFF OPEN` means that every failing item is listed in
-signoff/pending with its reason. Other targets: `make crossings` (every block's shortest bench at
-every crossing, outside CI, about 17 minutes with CROSSING_JOBS=7), `make rules` and `make picture`.
+signoff/pending with its reason.
+
+Longer records run outside CI and write their results into doc/:
+
+| Command | What it does |
+|---|---|
+| `make pn-sweep` | the phase-noise model at all eight bias codes and every corner: doc/pn_sweep_results.rst, doc/pn_offset.png, doc/pn_code.png (about a minute) |
+| `make tuning` | carrier against vtune, eight bands, three corners: doc/tuning.png (about 12 minutes a corner) |
+| `make tail-sweep` | tail noise with and without RID over 4.5 to 5.3 GHz: doc/tail_noise.png |
+| `make startup-envelope` | the start-up envelope at tt: doc/startup.png |
+| `make crossings` | every block's shortest bench at every crossing: doc/crossings_results.rst |
+| `make schematics` | each sheet exported by xschem, then rsvg-convert (Debian librsvg2-bin) and ImageMagick: doc/schematics/ |
+| `make rules`, `make picture` | the drawn core's rule figures and its picture |
+
+The plots need matplotlib, which requirements.txt installs.
 
 ## Layout of the repository
 
@@ -150,9 +165,9 @@ every crossing, outside CI, about 17 minutes with CROSSING_JOBS=7), `make rules`
 | spice/ | the top level (vco.spice) and the lumped inductor models (inductors.lib) |
 | layout/ | the core's Magic script, the PCell writer, the own extraction, the rule measurement and the picture script |
 | benches/ | ngspice decks, bench fixtures and the measurement scripts run after the decks |
+| model/ | the phase-noise model (equations.py), its block decks, the command bench `model` and the code sweep |
+| sweeps/, plots/ | the decks and runner of the datasheet sweeps, and one plot script a figure |
 | signoff/ | the sign-off configurations, the locked limits and the pending list |
 | crossings/ | the runner of the crossing benches |
-| doc/ | design review, design failures, corners and crossings, layout picture |
-| tests/ | tests of the measurement and layout scripts, test inputs and planted faults |
-
-The phase-noise model (model/) and the datasheet are not built yet.
+| doc/ | datasheet, design review, design failures, corners and crossings, plots and schematics |
+| tests/ | tests of the measurement, model and layout scripts, test inputs and planted faults |
