@@ -40,7 +40,7 @@ Benches
 
 The band bench is the longest of all (32 transients a corner) and is not run at the crossings. Its
 top edge is carried by the core bench, and its bottom edge and overlaps by the three corners of CI.
-The startup bench takes about 10 CPU-minutes a run on the extracted core, so it runs at the four
+The startup bench takes about 5 CPU-minutes a run on the extracted core, so it runs at the four
 hot crossings, where the low-mode loop gain is least, and at the three corners of CI. A bench whose
 rows carry an ``at`` of their own (vbc_fast_cold_iref_high, startup_slow_hot_iref_low) also runs
 that row at each crossing with its own temperature, and the table gives where each figure was
@@ -105,8 +105,8 @@ Results
 -------
 
 The table below is written by crossings/run.py from its last run (``make crossings`` with
-CROSSING_JOBS=7, on the extracted core and the schematics of the other blocks), with the command of
-each run. Every row was met at every crossing. The thinnest margins were the prescaler drive in low
+CROSSING_JOBS=5, on the extracted core and the schematics of the other blocks, with the always-on
+DAC unit of 6 npn and the startup bench's 20 ps noise step), with the command of each run. Every row was met at every crossing. The thinnest margins were the prescaler drive in low
 mode at ss, 1.35 V, 85 C with iref 5 % low, and the low-mode tail-noise suppression at the slow and
 hot crossings. The least figure of each row over the crossings:
 
@@ -123,19 +123,19 @@ hot crossings. The least figure of each row over the crossings:
      - ss_1v35_hot
    * - vce_peak
      - 1.45 V max
-     - 0.973 V
+     - 0.977 V
      - ss_1v65_cold, iref +5 %
    * - vbc_peak
      - 0.5 V max
-     - 0.448 V
+     - 0.466 V
      - ff_1v65_cold, iref +5 %
    * - tail_vce
      - 0.3 V min
-     - 0.328 V
+     - 0.321 V
      - ss_1v35_cold, iref +5 %
    * - tail_noise_high
      - 12 dB min
-     - 13.63 dB
+     - 13.80 dB
      - ss_1v35_hot
    * - tail_noise_low
      - 8 dB min
@@ -143,21 +143,22 @@ hot crossings. The least figure of each row over the crossings:
      - ss_1v35_hot
    * - startup
      - 300 ns max
-     - 154.6 ns
+     - 167.6 ns
      - ss_1v35_hot, iref -5 %
    * - function
      - 300 mVpp min
-     - 304.0 mVpp
+     - 304.2 mVpp
      - ss_1v35_hot, iref -5 %
 
 The low-mode drive into the prescaler input at ss, 1.35 V, 85 C with iref 5 % low is met by 4 mV
-only. At nominal iref the three corners of CI give more (README), but this crossing has little
-room left for the buffer.
+only, and the least tail V_CE at ss, 1.35 V, -20 C with iref 5 % high by 21 mV. At nominal iref
+the three corners of CI give more (README), but these crossings have little room left.
 
 The stress bench also ran once with 10 mismatch samples at the fast-cold crossing with iref 5 %
 high (``signoff sim signoff/vco.toml stress --corner fast --at temp=-20 --at iref_scale=1.05
---samples 10 -j 3 --out build/mismatch_fast_cold``, 2026-12-24, extracted core). The worst sample
-(sample 8) gave a peak forward V_BC of 0.458 V against 0.5 V, and the samples spread from 0.442 to
-0.458 V. Without mismatch the same point gave 0.448 V.
+--samples 10 -j 3 --out build/mismatch_fast_cold``, 2026-12-24, extracted core, DAC unit of 6 npn).
+The worst sample (sample 9) gave a peak forward V_BC of 0.483 V against 0.5 V, and the samples
+spread from 0.459 to 0.483 V (sigma 7 mV). Without mismatch the same point gave 0.466 V. With the
+earlier unit of 7 npn the same run gave 0.458 V at worst.
 
 .. include:: crossings_results.rst
