@@ -6,7 +6,9 @@
 
 .param band=0 code=7 vt=0.2
 ven en_drive 0 {vdd}
-ikick cp cn pulse(0 1m 0.2n 50p 50p 0.2n 1)
+* a 40 ps kick of 2 mA rings the tank at about 40 mV, so every live point has settled and a
+* dead tank has rung down by 8 ns, when the carrier is timed
+ikick cp cn pulse(0 2m 0.2n 10p 10p 30p 1)
 
 .control
 set num_threads=1
@@ -30,20 +32,20 @@ foreach code 7 2
       end
 
       save v(cp) v(cn)
-      tran 5p 25n 0 5p
+      tran 5p 19n 0 5p
       let vdiff = v(cp) - v(cn)
       let t1 = -1
       let t2 = -1
-      meas tran t1 when v(cp)=v(cn) rise=1 td=15n
-      meas tran t2 when v(cp)=v(cn) rise=21 td=15n
+      meas tran t1 when v(cp)=v(cn) rise=1 td=8n
+      meas tran t2 when v(cp)=v(cn) rise=21 td=8n
       let f = 0
       if t2 > t1
         if t1 > 0
           let f = 20/(t2 - t1)
         end
       end
-      meas tran vmax max vdiff from=15n to=25n
-      meas tran vmin min vdiff from=15n to=25n
+      meas tran vmax max vdiff from=8n to=19n
+      meas tran vmin min vdiff from=8n to=19n
       let vpp = vmax - vmin
       echo "band_point $mode $band $vt $&f $&vpp"
       destroy

@@ -149,7 +149,7 @@ finding, the fix taken into the design, and the bench or test that covers it.
      - The band bench timed zero crossings without checking the swing, so a ring-down of 0.18 mVpp
        read as a 2.652 GHz carrier.
      - moderate
-     - Every band point prints its differential peak-to-peak swing from 15 to 25 ns, and
+     - Every band point prints its differential peak-to-peak swing from 8 to 19 ns, and
        benches/band_post.py fails the run when any point swings below 0.1 Vpp.
      - band bench at every corner; tests of the post script with a decaying point in either mode,
        a point at the floor, and a dead point that stops the post script.

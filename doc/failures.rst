@@ -169,6 +169,12 @@ CI time with the model bench
    longest job at about 10 CPU-minutes a run, injected its seeded tank noise every 10 ps. It now
    injects every 20 ps at the same density, which halved its run time (780 to 402 s of wall time for
    the two runs at tt) and moved t_settle at tt from 115.6 to 116.8 ns and the final swing by 1.2 %.
+   The next fresh-clone run took 1740 s. signoff gives each of the three faults an equal share of
+   the 8 cores, 2 each, so the band bench of the band-weight fault ran its third corner after the
+   other two, and the faults alone took 849 s. The band bench timed its carrier from 15 to 25 ns
+   after a 1 mA, 250 ps kick. It now uses a 2 mA, 40 ps kick and times the carrier
+   from 8 to 19 ns. Run alone at the three corners, the band edges and overlaps moved by 0.04 MHz or
+   less and each run took about 290 s against about 420 s before.
 
 Kit variable in the environment
    With PDK set to another kit in the environment, a Makefile default of PDK ?= picked that kit's
