@@ -174,7 +174,8 @@ CI time with the model bench
    other two, and the faults alone took 849 s. The band bench timed its carrier from 15 to 25 ns
    after a 1 mA, 250 ps kick. It now uses a 2 mA, 40 ps kick and times the carrier
    from 8 to 19 ns. Run alone at the three corners, the band edges and overlaps moved by 0.04 MHz or
-   less and each run took about 290 s against about 420 s before.
+   less and each run took about 290 s against about 420 s before. The whole .ci/run then took
+   1451 s, 581 s of it for the faults.
 
 Kit variable in the environment
    With PDK set to another kit in the environment, a Makefile default of PDK ?= picked that kit's

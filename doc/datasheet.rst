@@ -1,0 +1,438 @@
+2.4 GHz adaptive LC VCO: datasheet
+===================================
+
+The vco macro is a differential LC voltage-controlled oscillator for the 2.4 GHz Bluetooth Low
+Energy radio of a wearable patch, on IHP SG13G2 with one supply of 1.35 to 1.65 V. A quasi-tapped
+npn13G2 cross-coupled pair drives a tank of a 2.0 nH lumped inductor, sg13_hv accumulation varactors
+and a 3-bit switched-MIM band bank. A 3-bit bias DAC sets the core current and so trades phase
+noise against current: high mode is code 7 and low mode is code 2. The DAC current also follows the
+band code, which holds the swing, the junction stress and the loop gain nearly constant across the
+bands. The tail current source uses resonant inductive degeneration (RID), in which the tail's
+emitter inductor resonates near twice the carrier with the padded base-emitter capacitance of the
+tail, so that tail noise near 2f0 stays out of the tank. An AC-coupled CML buffer drives the
+prescaler.
+
+::
+
+    vcc ─┬──────────────── ind_tank (2.0 nH diff, Q 10, centre tap) ───┐
+         │                        cp ┌──────────────────┐ cn           │
+         │            vtune ───────► │ vco_core         │ ─► cml_buf ──┼─► outp, outn
+         │        band[2:0] ──┬────► │ pair, taps, var, │      ▲       │   (prescaler)
+         │                    │      │ band bank        │      │       │
+         │                    │      └────────┬─────────┘      │       │
+         │                    ▼               │ e              │       │
+    iref ─► bias_dac ── tbias ──────────► tail_rid ── le ── ind_rid ── vss
+    en, bias[2:0] ─►  └── bbias ──────────────────────────────┘
+
+Ports
+-----
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 10 30 46
+
+   * - Port
+     - Direction
+     - Range
+     - Function
+   * - vcc, vss
+     - supply
+     - 1.35 to 1.65 V
+     - one supply for every block
+   * - en
+     - in
+     - CMOS to vcc
+     - 1 runs the VCO; 0 stops the core, the buffer and the DAC branches, while the iref diode stays
+       biased
+   * - bias[2:0]
+     - in
+     - CMOS to vcc
+     - bias code: core current about (0.38 + 0.25 x code) mA x (1 + band/16) at tt
+   * - band[2:0]
+     - in
+     - CMOS to vcc
+     - band code, 0 is the highest frequency
+   * - vtune
+     - in
+     - 0.2 to 1.1 V
+     - fine tuning, frequency rises with vtune
+   * - iref
+     - in
+     - 25 uA plus or minus 5 %, sourced into the pin
+     - bias reference from the radio's power management
+   * - outp, outn
+     - out
+     - CML, about vcc - 0.15 V
+     - drive for the prescaler input (npn13G2 pair of Nx 2 on 0.4 mA, 15 fF of wiring a side)
+
+Operating conditions
+--------------------
+
+.. list-table::
+   :header-rows: 1
+
+   * - Condition
+     - Range
+   * - supply vcc
+     - 1.35 to 1.65 V
+   * - temperature
+     - -20 to 85 C
+   * - iref
+     - 25 uA plus or minus 5 %, with 1 MOhm and 2 pF beside it
+   * - vtune source
+     - loop filter of 5 kOhm and 20 pF
+   * - code inputs
+     - CMOS levels with 100 ps edges through 200 Ohm
+   * - load
+     - the prescaler input above
+
+The sign-off corners are tt (1.5 V, 27 C), slow (ss, 1.35 V, -20 C, passives and HBT wcs) and fast
+(ff, 1.65 V, 85 C, passives and HBT bcs). doc/crossings.rst gives the crossings of the ranges.
+
+Modes
+-----
+
+.. list-table::
+   :header-rows: 1
+
+   * - Mode
+     - Bias code
+     - Core current, band 4, tt
+     - Supply current, band 7, tt
+   * - high
+     - 7
+     - 2.69 mA
+     - 3.93 mA
+   * - low
+     - 2
+     - 1.11 mA
+     - 1.93 mA
+
+The DAC has an always-on unit of 6 npn beside binary bits of 4, 8 and 16 npn, so code 7 over code 2
+is 2.42. This ratio lets V_BC at code 7 hold at the fast process, -20 C and iref 5 % high while the
+low-mode loop gain holds at the slow process, 85 C and iref 5 % low. Code 0 gives 0.48 mA in band 4,
+which stays below oscillation at every corner (a loop gain of 0.73 to 0.90). The other codes give
+the phase noise of the figure below.
+
+Results
+-------
+
+The figures come from the ``.ci/run`` of 2026-12-24 on a fresh clone: ``signoff run
+signoff/vco.toml`` and ``signoff run signoff/vco_core.toml``, whose bench logs lie in
+build/signoff/vco/spec/BENCH/CORNER. The whole-macro benches simulate the drawn core from its
+extracted netlist with the schematics of the other blocks; the view column says which. Phase noise
+is an estimate from .noise and the model, and is labelled so. The margin is that of the worst
+corner.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 14 12 10 14 16
+
+   * - Row
+     - Limit
+     - Worst figure
+     - Worst corner
+     - Margin
+     - View
+   * - lowest carrier, each mode (band_low)
+     - 2.35 GHz max
+     - 2.299 GHz
+     - fast
+     - 51 MHz
+     - extracted core
+   * - highest carrier, each mode (band_high)
+     - 2.53 GHz min
+     - 2.593 GHz
+     - slow
+     - 63 MHz
+     - extracted core
+   * - least adjacent-band overlap (band_overlap)
+     - 1 MHz min
+     - 21.1 MHz
+     - slow
+     - 20.1 MHz
+     - extracted core
+   * - highest carrier of the core alone (core_band_high)
+     - 2.53 GHz min
+     - 2.597 GHz
+     - slow
+     - 67 MHz
+     - extracted core
+   * - start-up to within 10 %, low mode (startup)
+     - 300 ns max
+     - 128.7 ns
+     - slow
+     - 171 ns
+     - extracted core
+   * - the same at ss, 1.35 V, 85 C, iref -5 % (startup_slow_hot_iref_low)
+     - 300 ns max
+     - 167.6 ns
+     - slow, hot
+     - 132 ns
+     - extracted core
+   * - phase noise at 1 MHz, high mode (pn_high), estimate
+     - -112 dBc/Hz max
+     - -117.9 dBc/Hz
+     - fast
+     - 5.9 dB
+     - model
+   * - phase noise at 1 MHz, low mode (pn_low), estimate
+     - -102 dBc/Hz max
+     - -109.7 dBc/Hz
+     - fast
+     - 7.7 dB
+     - model
+   * - stretch: phase noise, high mode (pn_high_stretch), estimate
+     - -116 dBc/Hz max
+     - -117.9 dBc/Hz
+     - fast
+     - 1.9 dB
+     - model
+   * - tail noise at 2f0 below the same tail undegenerated, high mode (tail_noise_high)
+     - 12 dB min
+     - 13.90 dB
+     - fast
+     - 1.90 dB
+     - schematic
+   * - the same, low mode (tail_noise_low)
+     - 8 dB min
+     - 10.21 dB
+     - fast
+     - 2.21 dB
+     - schematic
+   * - peak core V_CE, high mode (vce_peak)
+     - 1.45 V max
+     - 0.968 V
+     - slow
+     - 0.482 V
+     - extracted core
+   * - peak forward core V_BC, high mode (vbc_peak)
+     - 0.5 V max
+     - 0.417 V
+     - fast
+     - 83 mV
+     - extracted core
+   * - the same at ff, 1.65 V, -20 C, iref +5 % (vbc_fast_cold_iref_high)
+     - 0.5 V max
+     - 0.466 V
+     - fast, cold
+     - 34 mV
+     - extracted core
+   * - V_BC with mismatch, 10 samples (vbc_mismatch)
+     - 0.5 V max
+     - 0.422 V
+     - tt, sample 9
+     - 78 mV
+     - extracted core
+   * - least tail V_CE over the cycle, high mode (tail_vce)
+     - 0.3 V min
+     - 0.330 V
+     - slow
+     - 30 mV
+     - extracted core
+   * - supply current, high mode (idd_high)
+     - 7.5 mA max
+     - 3.93 mA
+     - tt
+     - 3.57 mA
+     - extracted core
+   * - supply current, low mode (idd_low)
+     - 3.2 mA max
+     - 1.93 mA
+     - tt
+     - 1.27 mA
+     - extracted core
+   * - prescaler drive, weaker mode (function_typ, function)
+     - 300 mVpp min
+     - 444 mVpp
+     - fast
+     - 144 mVpp
+     - extracted core
+   * - model swing against the transistors (model_swing)
+     - 15 % max
+     - 5.4 %
+     - fast
+     - 9.6 %
+     - model against extracted core
+
+Every row is met at every corner. doc/crossings.rst gives the same benches at the twelve crossings
+of the ranges, where the thinnest margins are the low-mode prescaler drive at ss, 1.35 V, 85 C with
+iref 5 % low (304 mVpp) and the tail V_CE at ss, 1.35 V, -20 C with iref 5 % high (0.321 V).
+
+Phase noise
+-----------
+
+Phase noise is an estimate from .noise and the model. ngspice has no periodic noise analysis, and
+its devices are silent in transient, so the model (model/equations.py) takes its parameters from
+block simulations at each corner and evaluates a Leeson-form expression:
+
+* The tank's differential R_p, loaded Q, f0 and tuning slope come from an AC run of the whole macro
+  with the core off (en low), at the tuning point and 50 mV either side.
+* The core current, the tap ratio n (tank swing over base swing at f0, with Cpi), and the pair's
+  r_B, r_E, g_m and emission coefficient come from the operating point and an AC run with the core
+  biased at the code.
+* The tail's collector noise density at 2f0 comes from .noise of the RID tail on its DAC, with its
+  collector held at the core's common-emitter voltage.
+* The noise density at each varactor gate at 1 MHz comes from .noise of the whole macro.
+
+The noise factor follows the adaptive phase-noise model of Tasic, Serdijn and Long (Design of
+Multistandard Adaptive Voltage-Controlled Oscillators, section III, equations 14, 15, 17 and 30):
+F = 1 + n/4 + n c k / 2 + F_tail, with c = 2 n r_B / R_p. The tail term is taken from .noise of the
+tail after RID in place of that section's equation 21, as F_tail = (4/9) R_p S_tail(2f0) / 4kT, the
+share of the tail's noise near 2f0 that the switching pair turns into phase noise. The swing A is found from
+the tanh describing function of the pair, with emitter and base resistance and high injection as
+series degeneration, and L = F k T R_p / A^2 (f0 / (Q df))^2. The FM term of the varactor gates is
+K_g^2 (S_p + S_n) / (2 df^2), where K_g is half the local tuning slope. The model has no flicker
+term. It is evaluated at band 0 and vtune 1.1 V, band 4 and 0.65 V, and band 7 and 0.2 V, and the
+worst of the three is reported.
+
+.. list-table:: Noise terms at the worst point, an estimate from .noise and the model (model bench, fast corner, .ci/run of 2026-12-24)
+   :header-rows: 1
+
+   * - Mode
+     - Point
+     - k
+     - A (V)
+     - n
+     - c
+     - F: tank, shot, base, tail
+     - Leeson (dBc/Hz)
+     - FM (dBc/Hz)
+     - Total (dBc/Hz)
+   * - high
+     - band 0, 1.1 V
+     - 3.25
+     - 0.420
+     - 1.277
+     - 0.174
+     - 1.00, 0.32, 0.36, 0.20
+     - -118.2
+     - -129.8
+     - -117.9
+   * - low
+     - band 0, 1.1 V
+     - 1.56
+     - 0.151
+     - 1.267
+     - 0.180
+     - 1.00, 0.32, 0.18, 0.20
+     - -109.7
+     - -129.8
+     - -109.7
+
+.. figure:: pn_offset.png
+
+   Phase noise against offset at the worst tuning point, high and low mode, three corners. Estimate
+   from .noise and the model on the extracted core, from ``make pn-sweep`` (build/pn_sweep).
+
+.. figure:: pn_code.png
+
+   Phase noise at 1 MHz and core current against bias code. Estimate from .noise and the model on the
+   extracted core, from ``make pn-sweep``. doc/pn_sweep_results.rst tables the codes with their
+   figure of merit.
+
+The model's swing is held to the transistors at band 4 and vtune 0.65 V at each code. Each
+transient of the whole macro starts from its DC point with a current kick near the predicted swing
+and runs 200 ns. A run whose envelope still moves by more than 1 % over its last 20 ns fails the
+bench, and a code whose envelope decays counts as zero swing, which agrees only where the model's
+loop gain is below 1.
+
+.. list-table:: Swing against the transistors at band 4, vtune 0.65 V (model bench, .ci/run of 2026-12-24, differential peak, extracted core)
+   :header-rows: 1
+
+   * - Code
+     - tt: k, model, transistors (V)
+     - slow: k, model, transistors (V)
+     - fast: k, model, transistors (V)
+   * - 0
+     - 0.82, 0, decays
+     - 0.90, 0, decays
+     - 0.73, 0, decays
+   * - 1
+     - 1.30, 0.091, 0.095
+     - 1.40, 0.095, 0.098
+     - 1.16, 0.077, 0.081
+   * - 2
+     - 1.72, 0.156, 0.163
+     - 1.83, 0.153, 0.159
+     - 1.56, 0.155, 0.161
+   * - 7
+     - 3.33, 0.418, 0.431
+     - 3.37, 0.400, 0.413
+     - 3.16, 0.430, 0.442
+
+The model's swing lies 3 to 5.4 % below the transistors at every live code, the most at code 1 at
+the fast corner, and no code sits between a loop gain of 0.90 and 1.16. The model's small-signal
+loop gain agrees with an AC run of the running core at tt within 0.15 %. The rest of the difference is
+large-signal: the transistors give about 1 % more than (2/pi) I R_p at the top codes.
+
+Tuning
+------
+
+.. figure:: tuning.png
+
+   Carrier against vtune for the eight bands at the three corners, high mode. Transient of the whole
+   macro on the extracted core, from ``make tuning`` (build/sweeps/tuning_tt, _slow, _fast).
+
+Start-up
+--------
+
+.. figure:: startup.png
+
+   Differential tank envelope after the en edge, low mode, band 7, vtune 0.2 V, tt. The tank carries a
+   seeded noise current at the thermal density of its R_p, because ngspice devices are silent in
+   transient. Transient of the whole macro on the extracted core, from ``make startup-envelope``
+   (build/sweeps/startup_sweep_tt).
+
+Tail noise
+----------
+
+.. figure:: tail_noise.png
+
+   Collector noise of the RID tail and of the same tail_rid cell with its emitter at vss, at equal
+   current, over 4.5 to 5.3 GHz, band 0, high and low mode, three corners. .noise of the schematics of
+   tail_rid and bias_dac, from ``make tail-sweep`` (build/sweeps/tail_sweep_tt, _slow, _fast).
+
+Layout
+------
+
+.. figure:: vco_core_layout.png
+
+   The drawn core, 277 by 183 um, from ``make picture`` (the GDS that ``make layout`` builds from
+   layout/vco_core.tcl).
+
+The pair is drawn as dummy, Q1A, Q2A, Q2B, Q1B, dummy, and the two tank halves mirror about the
+vertical centre line. The tank terminals cp and cn are labelled on TopMetal2, where the lumped
+inductor lands. The drawn core adds 85.1 fF on cp and 96.3 fF on cn beyond the schematic (budget
+120 fF). The farthest point of an N+ area outside a well lies 12.43 um from a substrate tie (LU.b
+allows 20 um), and the least space beside a wide line is 0.90 um on Metal2 (0.24 um required).
+
+Schematics
+----------
+
+Each picture is exported by xschem from the block's sheet (``make schematics``).
+
+.. figure:: schematics/vco_core.png
+
+   vco_core: the cross-coupled pair with its taps and base bias, the varactors and the band bank.
+
+.. figure:: schematics/tail_rid.png
+
+   tail_rid: twelve npn13G2 of Nx 5 with the bypassed ballast, the pad and the base decoupling.
+
+.. figure:: schematics/bias_dac.png
+
+   bias_dac: the iref diode, the switched branches, the PMOS turnaround with its band fingers, the
+   replica and the buffer bias.
+
+.. figure:: schematics/cml_buf.png
+
+   cml_buf: the AC-coupled npn pair with its rppd loads and tail.
+
+Special cases
+-------------
+
+In transient benches the well diode of the
+kit's varicap is held at its nominal junction potential (tlevc = 1), because its model stops the
+simulator above about 45 C. The varicap's own Metal1 capacitance is kept in the extracted netlist
+on top of the kit's varicap model, which may count it twice and errs towards a lower band.

@@ -26,44 +26,51 @@ corner. doc/datasheet.rst is the reference manual, with the plots and the schema
 
 ## Results
 
-Figures from the `.ci/run` of 2026-12-24 on a fresh clone: `signoff run signoff/vco.toml` (verdict
-SIGNOFF OPEN, the open items are in signoff/pending) and `signoff run signoff/vco_core.toml`
-(SIGNOFF PASS, with DRC, LVS and the core row). Every whole-macro bench simulates the drawn core from its extracted netlist, with
-the schematics of tail_rid, bias_dac and cml_buf and estimated loads for the wiring between blocks;
-the view column says which. Corners: tt (1.5 V, 27 C), slow (ss, 1.35 V, -20 C, passives and HBT
-wcs) and fast (ff, 1.65 V, 85 C, passives and HBT bcs). iref is 25 uA at every corner, and 25 uA
-plus or minus 5 % where a row says so. The margin is that of the worst corner. doc/crossings.rst
-gives the same rows at the twelve crossings of the specification's ranges.
+Figures from the `.ci/run` of 2026-12-24 on a fresh clone, which took 1451 s on 8 cores:
+`signoff run signoff/vco.toml` and `signoff run signoff/vco_core.toml` (DRC, LVS and the core row)
+both ended SIGNOFF PASS, and every planted fault was caught. Every whole-macro bench simulates the
+drawn core from its extracted netlist, with the schematics of tail_rid, bias_dac and cml_buf and
+estimated loads for the wiring between blocks; the view column says which. Phase noise is an
+estimate from .noise and the model, whose parameters come from block simulations at the same
+corner, and the model's swing is held to the transistors at every bias code. Corners: tt (1.5 V,
+27 C), slow (ss, 1.35 V, -20 C, passives and HBT wcs) and fast (ff, 1.65 V, 85 C, passives and HBT
+bcs). iref is 25 uA at every corner, and 25 uA plus or minus 5 % where a row says so. The margin is
+that of the worst corner. doc/datasheet.rst gives the phase-noise terms, the plots and the
+schematics, and doc/crossings.rst the same benches at the twelve crossings of the specification's
+ranges.
 
 | Row | Limit | tt | slow | fast | Worst margin | View |
 |---|---|---|---|---|---|---|
-| lowest carrier, each mode (band_low) | 2.35 GHz max | 2.206 | 2.126 | 2.299 | 51 MHz | extracted core |
-| highest carrier, each mode (band_high) | 2.53 GHz min | 2.677 | 2.593 | 2.772 | 63 MHz | extracted core |
-| least adjacent-band overlap (band_overlap) | 1 MHz min | 26.6 | 21.1 | 32.4 | 20.1 MHz | extracted core |
-| highest carrier of the core alone (core_band_high) | 2.53 GHz min | 2.682 | 2.597 | 2.777 | 67 MHz | extracted core |
-| start-up to within 10 %, low mode (startup) | 300 ns max | 114.2 | 128.1 | 101.4 | 172 ns | extracted core |
-| the same, ss, 1.35 V, 85 C, iref -5 % (startup_slow_hot_iref_low) | 300 ns max | | 154.6 | | 145 ns | extracted core |
-| tail noise at 2f0 below the same tail undegenerated, high mode | 12 dB min | 14.62 | 15.55 | 13.74 | 1.74 dB | schematic |
-| tail noise at 2f0 below the same tail undegenerated, low mode | 8 dB min | 10.90 | 11.56 | 10.21 | 2.21 dB | schematic |
-| peak core V_CE, high mode (vce_peak) | 1.45 V max | 0.913 | 0.964 | 0.850 | 0.486 V | extracted core |
-| peak forward core V_BC, high mode (vbc_peak) | 0.5 V max | 0.386 | 0.384 | 0.401 | 99 mV | extracted core |
-| the same, ff, 1.65 V, -20 C, iref +5 % (vbc_fast_cold_iref_high) | 0.5 V max | | | 0.448 | 52 mV | extracted core |
-| V_BC with mismatch, 10 samples at tt (vbc_mismatch) | 0.5 V max | 0.397 worst | | | 103 mV | extracted core |
-| least tail V_CE over the cycle, high mode (tail_vce) | 0.3 V min | 0.546 | 0.337 | 0.768 | 37 mV | extracted core |
-| supply current, high mode (idd_high) | 7.5 mA max | 3.80 | | | 3.70 mA | extracted core |
-| supply current, low mode (idd_low) | 3.2 mA max | 1.93 | | | 1.27 mA | extracted core |
-| prescaler drive, weaker mode (function_typ, function) | 300 mVpp min | 507 | 551 | 445 | 145 mVpp | extracted core |
-| phase noise at 1 MHz, high mode (pn_high) | -112 dBc/Hz max | | | | not built | model |
-| phase noise at 1 MHz, low mode (pn_low) | -102 dBc/Hz max | | | | not built | model |
-| model swing against transistors (model_swing) | 15 % max | | | | not built | model |
-| stretch: phase noise, high mode | -116 dBc/Hz max | | | | not built | model |
+| lowest carrier, each mode (band_low) | 2.35 GHz max | 2.207 | 2.126 | 2.299 | 50.9 MHz | extracted core |
+| highest carrier, each mode (band_high) | 2.53 GHz min | 2.677 | 2.593 | 2.772 | 62.7 MHz | extracted core |
+| least adjacent-band overlap (band_overlap) | 1 MHz min | 26.5 | 21.1 | 32.3 | 20.1 MHz | extracted core |
+| highest carrier of the core alone (core_band_high) | 2.53 GHz min | 2.682 | 2.597 | 2.777 | 67.0 MHz | extracted core |
+| start-up to within 10 %, low mode (startup) | 300 ns max | 116.8 | 128.7 | 101.6 | 171.3 ns | extracted core |
+| the same, ss, 1.35 V, 85 C, iref -5 % (startup_slow_hot_iref_low) | 300 ns max |  | 167.6 |  | 132.4 ns | extracted core |
+| tail noise at 2f0 below the same tail undegenerated, high mode | 12 dB min | 14.79 | 15.72 | 13.90 | 1.9 dB | schematic |
+| tail noise at 2f0 below the same tail undegenerated, low mode | 8 dB min | 10.90 | 11.56 | 10.21 | 2.2 dB | schematic |
+| peak core V_CE, high mode (vce_peak) | 1.45 V max | 0.916 | 0.968 | 0.854 | 0.482 V | extracted core |
+| peak forward core V_BC, high mode (vbc_peak) | 0.5 V max | 0.401 | 0.400 | 0.417 | 83 mV | extracted core |
+| the same, ff, 1.65 V, -20 C, iref +5 % (vbc_fast_cold_iref_high) | 0.5 V max |  |  | 0.466 | 34 mV | extracted core |
+| V_BC with mismatch, 10 samples at tt (vbc_mismatch) | 0.5 V max | 0.422 worst |  |  | 78 mV | extracted core |
+| least tail V_CE over the cycle, high mode (tail_vce) | 0.3 V min | 0.539 | 0.330 | 0.762 | 30 mV | extracted core |
+| supply current, high mode (idd_high) | 7.5 mA max | 3.93 |  |  | 3.57 mA | extracted core |
+| supply current, low mode (idd_low) | 3.2 mA max | 1.93 |  |  | 1.27 mA | extracted core |
+| prescaler drive, weaker mode (function_typ, function) | 300 mVpp min | 507 | 552 | 444 | 144 mVpp | extracted core |
+| phase noise at 1 MHz, high mode (pn_high), estimate | -112 dBc/Hz max | -118.9 | -119.9 | -117.9 | 5.9 dB | model |
+| phase noise at 1 MHz, low mode (pn_low), estimate | -102 dBc/Hz max | -111.2 | -112.4 | -109.7 | 7.7 dB | model |
+| model swing against the transistors (model_swing) | 15 % max | 4.6 | 3.8 | 5.4 | 9.6 % | model against extracted core |
+| stretch: phase noise, high mode (pn_high_stretch), estimate | -116 dBc/Hz max | -118.9 | -119.9 | -117.9 | 1.9 dB | model |
 
 The band, stress and startup benches run bands 0 and 7 where the worst case can lie in either,
 and the band edges are taken per mode, so that each mode covers the band on its own. Every band
-point must also swing 0.1 Vpp or more, so that a dead tank can't pass for a carrier. The stress
-bench with 10 mismatch samples at the fast-cold crossing with iref 5 % high gave 0.458 V at worst
-(doc/crossings.rst). At the crossings the thinnest margin is the low-mode prescaler drive at ss,
-1.35 V, 85 C with iref 5 % low: 304 mVpp against 300.
+point must also swing 0.1 Vpp or more, so that a dead tank can't pass for a carrier. The model
+bench evaluates phase noise at band 0 and vtune 1.1 V, band 4 and 0.65 V, and band 7 and 0.2 V;
+band 0 is the worst in both modes at every corner. The stress bench with 10 mismatch samples at
+the fast-cold crossing with iref 5 % high gave 0.483 V at worst (doc/crossings.rst). At the
+crossings the thinnest margins are the low-mode prescaler drive at ss, 1.35 V, 85 C with iref 5 %
+low (304 mVpp against 300) and the tail V_CE at ss, 1.35 V, -20 C with iref 5 % high (0.321 V
+against 0.3).
 
 ## Ports
 
