@@ -72,7 +72,8 @@ picture: setup layout
 # and the phase-noise plots
 .PHONY: pn-sweep
 pn-sweep: setup netlists layout
-	$(PYTHON) -m model.sweep --run
+	$(PYTHON) sweeps/run.py pn_sweep
+	$(PYTHON) -m model.sweep --report
 	$(PYTHON) plots/pn.py
 
 .PHONY: tuning tail-sweep startup-envelope

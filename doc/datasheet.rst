@@ -112,7 +112,9 @@ The DAC has an always-on unit of 6 npn beside binary bits of 4, 8 and 16 npn, so
 is 2.42. This ratio lets V_BC at code 7 hold at the fast process, -20 C and iref 5 % high while the
 low-mode loop gain holds at the slow process, 85 C and iref 5 % low. Code 0 gives 0.48 mA in band 4,
 which stays below oscillation at every corner (a loop gain of 0.73 to 0.90). The other codes give
-the phase noise of the figure below.
+the phase noise of the figure below. The core currents and loop gains come from the operating
+points of the model bench, the supply currents from the supply bench, both on the extracted core in
+the .ci/run of 2026-12-24.
 
 Results
 -------
@@ -323,7 +325,7 @@ worst of the three is reported.
 .. figure:: pn_offset.png
 
    Phase noise against offset at the worst tuning point, high and low mode, three corners. Estimate
-   from .noise and the model on the extracted core, from ``make pn-sweep`` (build/pn_sweep).
+   from .noise and the model on the extracted core, from ``make pn-sweep`` (build/sweeps/pn_sweep_tt, _slow, _fast).
 
 .. figure:: pn_code.png
 
@@ -403,9 +405,10 @@ Layout
 
 The pair is drawn as dummy, Q1A, Q2A, Q2B, Q1B, dummy, and the two tank halves mirror about the
 vertical centre line. The tank terminals cp and cn are labelled on TopMetal2, where the lumped
-inductor lands. The drawn core adds 85.1 fF on cp and 96.3 fF on cn beyond the schematic (budget
-120 fF). The farthest point of an N+ area outside a well lies 12.43 um from a substrate tie (LU.b
-allows 20 um), and the least space beside a wide line is 0.90 um on Metal2 (0.24 um required).
+inductor lands. ``make layout`` (layout/extract.py) reports that the drawn core adds 85.1 fF on cp
+and 96.3 fF on cn beyond the schematic (budget 120 fF). ``make rules`` (layout/rules.py) reports
+that the farthest point of an N+ area outside a well lies 12.43 um from a substrate tie (LU.b allows
+20 um), and that the least space beside a wide line is 0.90 um on Metal2 (0.24 um required).
 
 Schematics
 ----------

@@ -3,6 +3,8 @@ import math
 
 import numpy as np
 
+from model.ngspice import SimulationError, read_columns
+
 SETTLE_WINDOW_S = 20e-9
 SETTLE_LIMIT = 0.01
 
@@ -87,21 +89,7 @@ def swing_error_pct(model_swing, transistor_swing):
 def read_waveform(path):
     """Two columns of time and voltage, as ngspice's wrdata writes them."""
     try:
-        text = open(path).read()
-    except OSError as error:
-        raise EnvelopeError(f"cannot read {path}: {error.strerror}") from None
-    rows = []
-    for number, line in enumerate(text.splitlines(), 1):
-        fields = line.split()
-        if not fields:
-            continue
-        if len(fields) != 2:
-            raise EnvelopeError(f"{path}: line {number} has {len(fields)} columns, not 2")
-        try:
-            rows.append((float(fields[0]), float(fields[1])))
-        except ValueError:
-            raise EnvelopeError(f"{path}: line {number} is not numeric") from None
-    if not rows:
-        raise EnvelopeError(f"{path} holds no samples")
-    data = np.array(rows)
+        data = read_columns(path, 2)
+    except SimulationError as error:
+        raise EnvelopeError(str(error)) from None
     return data[:, 0], data[:, 1]

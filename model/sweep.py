@@ -1,13 +1,10 @@
 """Phase noise of every bias code at every corner, outside CI.
 
-`python3 -m model.sweep --run` runs the bench pn_sweep at each corner through signoff sim and writes
-doc/pn_sweep_results.rst and build/pn_sweep/pn_sweep.json; under signoff the module is that bench."""
+Under signoff the module is the bench pn_sweep, which sweeps/run.py runs at each corner;
+`python3 -m model.sweep --report` then writes doc/pn_sweep_results.rst and build/sweeps/pn_sweep.json."""
 import argparse
 import json
-import math
-import subprocess
 import sys
-from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy as np
@@ -18,7 +15,7 @@ from model.envelope import EnvelopeError
 from model.ngspice import Corner, SimulationError
 
 ROOT = Path(__file__).resolve().parent.parent
-OUT = ROOT / "build" / "pn_sweep"
+SWEEPS = ROOT / "build" / "sweeps"
 RESULTS = ROOT / "doc" / "pn_sweep_results.rst"
 CORNERS = ("tt", "slow", "fast")
 OFFSETS = np.logspace(4, 7, 31)
@@ -60,24 +57,11 @@ def sweep():
 
 # outside ci
 
-def write_config():
-    OUT.mkdir(parents=True, exist_ok=True)
-    config = OUT / "vco.toml"
-    config.write_text('include = "signoff/vco.toml"\n\n[[bench]]\nname = "pn_sweep"\n'
-                      'command = "python3 -m model.sweep"\ncell = ["vco_core", "tail_rid", "bias_dac", "cml_buf"]\n')
-    return config
-
-
-def run_corner(corner):
-    folder = OUT / corner
-    command = ["signoff", "sim", str(write_config().relative_to(ROOT)), "pn_sweep", "--corner", corner,
-               "--samples", "0", "--out", str(folder.relative_to(ROOT))]
-    result = subprocess.run(command, cwd=ROOT, capture_output=True, text=True)
-    (OUT / f"{corner}.log").write_text(result.stdout + result.stderr)
-    found = list(folder.glob("spec/pn_sweep/*/pn_sweep.json"))
-    if result.returncode != 0 or len(found) != 1:
-        raise SimulationError(f"pn_sweep at {corner} did not finish, see {OUT / (corner + '.log')}")
-    return json.loads(found[0].read_text())
+def read_corner(corner):
+    path = SWEEPS / f"pn_sweep_{corner}" / "spec" / "pn_sweep" / corner / "pn_sweep.json"
+    if not path.is_file():
+        raise SimulationError(f"{path.relative_to(ROOT)} is missing; run sweeps/run.py pn_sweep")
+    return json.loads(path.read_text())
 
 
 def worst(points):
@@ -115,18 +99,16 @@ def report(runs):
                           f"({max(live) - min(live):.1f} dB)."]
         lines.append("")
     RESULTS.write_text("\n".join(lines))
-    (OUT / "pn_sweep.json").write_text(json.dumps(runs, indent=1))
+    (SWEEPS / "pn_sweep.json").write_text(json.dumps(runs, indent=1))
 
 
 def main():
     parser = argparse.ArgumentParser()
-    parser.add_argument("--run", action="store_true", help="run every corner through signoff sim and write the results")
-    if not parser.parse_args().run:
+    parser.add_argument("--report", action="store_true", help="write the results of the corners that were run")
+    if not parser.parse_args().report:
         sweep()
         return
-    with ThreadPoolExecutor(max_workers=3) as pool:
-        runs = list(pool.map(run_corner, CORNERS))
-    report(runs)
+    report([read_corner(corner) for corner in CORNERS])
     print(f"wrote {RESULTS.relative_to(ROOT)}")
 
 

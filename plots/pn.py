@@ -8,12 +8,12 @@ matplotlib.use("Agg")
 import matplotlib.pyplot as plt  # noqa: E402
 
 ROOT = Path(__file__).resolve().parent.parent
-DATA = ROOT / "build" / "pn_sweep" / "pn_sweep.json"
+DATA = ROOT / "build" / "sweeps" / "pn_sweep.json"
 OFFSET_PLOT = ROOT / "doc" / "pn_offset.png"
 CODE_PLOT = ROOT / "doc" / "pn_code.png"
 COLOURS = {"tt": "#1f4e9c", "slow": "#2a9d3f", "fast": "#c8372d"}
 MODES = (("high", 7, -112), ("low", 2, -102))
-SOURCE = ("Estimate from .noise and the model on the extracted core (make pn-sweep, build/pn_sweep/CORNER).\n"
+SOURCE = ("Estimate from .noise and the model on the extracted core (make pn-sweep, build/sweeps/pn_sweep_CORNER).\n"
           "The model has no flicker term, so it holds only in the 1/f^2 region.")
 
 

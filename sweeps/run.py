@@ -12,18 +12,26 @@ CORNERS = ("tt", "slow", "fast")
 # the startup deck gets a bench of its own, because signoff sim runs the slow-hot crossing
 # of the signed-off startup rows as well, at every corner
 BENCHES = {
-    "tuning": ("sweeps/tuning.sp", None, 40),
-    "tail_sweep": ("sweeps/tail_sweep.sp", None, 5),
-    "startup_sweep": ("benches/startup.sp", "python3 benches/startup_post.py", 30),
+    "tuning": {"deck": "sweeps/tuning.sp", "minutes": 40},
+    "tail_sweep": {"deck": "sweeps/tail_sweep.sp", "minutes": 5},
+    "startup_sweep": {"deck": "benches/startup.sp", "post": "python3 benches/startup_post.py", "minutes": 30},
+    "pn_sweep": {"command": "python3 -m model.sweep", "cell": ["vco_core", "tail_rid", "bias_dac", "cml_buf"],
+                 "minutes": 20},
 }
+
+
+def toml_value(value):
+    if isinstance(value, str):
+        return f'"{value}"'
+    if isinstance(value, list):
+        return "[" + ", ".join(toml_value(item) for item in value) + "]"
+    return str(value)
 
 
 def write_config():
     lines = ['include = "signoff/vco.toml"']
-    for name, (deck, post, minutes) in BENCHES.items():
-        lines += ["", "[[bench]]", f'name = "{name}"', f'deck = "{deck}"', f"minutes = {minutes}"]
-        if post:
-            lines.append(f'post = "{post}"')
+    for name, keys in BENCHES.items():
+        lines += ["", "[[bench]]", f'name = "{name}"'] + [f"{key} = {toml_value(value)}" for key, value in keys.items()]
     (OUT / "vco.toml").write_text("\n".join(lines) + "\n")
 
 
