@@ -181,9 +181,10 @@ closed by the model bench and its tests. doc/crossings.rst records the crossing 
 before the always-on unit went from 7 to 6 npn and were not repeated; the rows of signoff/vco.toml
 at the binding crossings (vbc_fast_cold_iref_high, startup_slow_hot_iref_low) ran with the new unit.
 
-For DR9, the whole .ci/run on a fresh clone took 1451 s of wall time on 8 cores: 1396 s and
-104 CPU-minutes for signoff/vco.toml with its three faults (the model bench took 246 to 316 s a
-corner with two workers), and 39 s for signoff/vco_core.toml.
+For DR9, the whole .ci/run on a fresh clone took 1407 s of wall time on 8 cores: 1358 s and
+101 CPU-minutes for signoff/vco.toml with its three faults, and 37 s for signoff/vco_core.toml. In
+the run before it, with the same figures, the model bench took 246 to 316 s a corner with two
+workers.
 
 Two figures of the plan were changed in the design, and no limit depends on either. In core-only
 AC runs of the schematic, the band bank's Q when on is 30 at tt (24 at the slow corner) instead of

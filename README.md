@@ -26,7 +26,7 @@ corner. doc/datasheet.rst is the reference manual, with the plots and the schema
 
 ## Results
 
-Figures from the `.ci/run` of 2026-12-24 on a fresh clone, which took 1451 s on 8 cores:
+Figures from the `.ci/run` of 2026-12-24 on a fresh clone, which took 1407 s on 8 cores:
 `signoff run signoff/vco.toml` and `signoff run signoff/vco_core.toml` (DRC, LVS and the core row)
 both ended SIGNOFF PASS, and every planted fault was caught. Every whole-macro bench simulates the
 drawn core from its extracted netlist, with the schematics of tail_rid, bias_dac and cml_buf and
