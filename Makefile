@@ -34,7 +34,7 @@ test: setup netlists
 signoff: netlists
 	signoff run signoff/vco.toml
 
-osc: setup netlists
+osc: setup netlists layout
 	signoff sim signoff/vco.toml osc --corner tt
 
 # every block's shortest bench at every crossing, outside CI (about 17 minutes with CROSSING_JOBS=7)

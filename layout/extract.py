@@ -2,7 +2,9 @@
 
 Magic can't extract the kit's svaricap and finds each npn13G2 with one unconnected emitter, so
 those devices are taken from the schematic, and everything else (MOS, resistors, MIM caps and the
-wiring capacitors) is kept as Magic found it.
+wiring capacitors) is kept as Magic found it. The metal inside each varicap's own footprint is
+already in the kit's varicap model, so the capacitance that Magic finds on a lone varicap cell is
+taken off the core's, once for every varicap.
 """
 
 import argparse
@@ -167,7 +169,61 @@ def merge_fingers(devices):
     return merged
 
 
-def rebuild(magic_text, schematic_text):
+def footprint(magic_text):
+    """Capacitance inside one lone varicap cell, by terminal pair: gate-gate, gate-well, gate-bn, well-bn."""
+    _, devices, capacitors = parse_magic(magic_text)
+    strays = [nets for _, model, nets, _ in devices if model == STRAY]
+    if len(strays) != STRAYS_PER_VARICAP:
+        raise ExtractError(f"the lone varicap shows {len(strays)} end devices, {STRAYS_PER_VARICAP} expected")
+    gates = {nets[1] for nets in strays}
+    wells = {nets[3] for nets in strays}
+    others = {net_ for nets in strays for net_ in (nets[0], nets[2])} - gates
+    if len(gates) != 2 or len(wells) != 1 or len(others) != 1:
+        raise ExtractError("the lone varicap's gates, well and bulk side are not told apart")
+    role = {net_: "gate" for net_ in gates}
+    role.update({net_: "well" for net_ in wells})
+    role.update({net_: "bn" for net_ in others})
+
+    pairs = defaultdict(float)
+    for name, a, b, farads in capacitors:
+        if a not in role or b not in role:
+            raise ExtractError(f"{name} of the lone varicap reaches a net that is not its own")
+        pairs[tuple(sorted((role[a], role[b])))] += farads
+    if pairs[("gate", "gate")] <= 0:
+        raise ExtractError("the lone varicap shows no gate-to-gate capacitance")
+
+    # both gates are drawn alike, so their shares to the well and the bulk side are halved
+    return {"gate_gate": pairs[("gate", "gate")], "gate_well": pairs[("gate", "well")] / 2,
+            "gate_bn": pairs[("bn", "gate")] / 2, "well_bn": pairs[("bn", "well")]}
+
+
+def drop_footprints(wired, varicaps, inside):
+    """Wiring capacitors less the varicaps' own metal, taken off each terminal pair in proportion."""
+    drop = defaultdict(float)
+    for _, (gate_one, well, gate_two, bulk) in varicaps:
+        for a, b, share in ((gate_one, gate_two, "gate_gate"), (gate_one, well, "gate_well"),
+                            (gate_two, well, "gate_well"), (gate_one, bulk, "gate_bn"),
+                            (gate_two, bulk, "gate_bn"), (well, bulk, "well_bn")):
+            drop[frozenset((a, b))] += inside[share]
+
+    total = defaultdict(float)
+    for _, a, b, farads in wired:
+        total[frozenset((a, b))] += farads
+    for pair, farads in drop.items():
+        if farads > total[pair] * (1 + 1e-6):
+            raise ExtractError(f"{' '.join(sorted(pair))}: {farads * 1e15:.2f} fF inside the varicaps "
+                               f"but {total[pair] * 1e15:.2f} fF in the core")
+
+    kept = []
+    for name, a, b, farads in wired:
+        pair = frozenset((a, b))
+        left = farads * (1 - drop[pair] / total[pair]) if pair in drop else farads
+        if left > 0:
+            kept.append((name, a, b, left))
+    return kept, sum(drop.values())
+
+
+def rebuild(magic_text, schematic_text, inside=None):
     """The extracted netlist text and the added capacitance on each tank net."""
     magic_ports, devices, capacitors = parse_magic(magic_text)
     ports, npns, varicaps = parse_schematic(schematic_text)
@@ -207,6 +263,9 @@ def rebuild(magic_text, schematic_text):
     wired = [cap for cap in capacitors if cap[1] in terminals and cap[2] in terminals and cap[3] > 0]
     if not wired:
         raise ExtractError("no capacitor of Magic's netlist is wired to a device")
+    removed = 0.0
+    if inside is not None:
+        wired, removed = drop_footprints(wired, varicaps, inside)
 
     added = {side: defaultdict(float) for side in TANK}
     for _, a, b, farads in wired:
@@ -221,19 +280,19 @@ def rebuild(magic_text, schematic_text):
     out += [f"{name} {' '.join(nets)} {model} {' '.join(parameters)}" for name, model, nets, parameters in kept]
     out += [f"{name} {a} {b} {farads:.6g}" for name, a, b, farads in wired]
     out += [".ends", ""]
-    return "\n".join(out), added, len(wired), len(capacitors) - len(wired)
+    return "\n".join(out), added, len(wired), len(capacitors) - len(wired), removed
 
 
-def run_magic(gds, folder):
+def run_magic(gds, folder, cell=CELL):
     """Magic's flat netlist of the GDS, with the labels of the cells below the top dropped."""
     import klayout.db as db
 
     folder.mkdir(parents=True, exist_ok=True)
     layout = db.Layout()
     layout.read(str(gds))
-    top = layout.cell(CELL)
+    top = layout.cell(cell)
     if top is None:
-        raise ExtractError(f"{gds} has no cell {CELL}")
+        raise ExtractError(f"{gds} has no cell {cell}")
     for index in top.called_cells():
         for layer in layout.layer_indexes():
             layout.cell(index).shapes(layer).clear(db.Shapes.STexts)
@@ -241,12 +300,12 @@ def run_magic(gds, folder):
     layout.write(str(folder / "flat.gds"))
 
     script = folder / "extract.tcl"
-    script.write_text(MAGIC_SCRIPT.format(gds="flat.gds", cell=CELL))
+    script.write_text(MAGIC_SCRIPT.format(gds="flat.gds", cell=cell))
     rcfile = Path(os.environ["PDK_ROOT"]) / "ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc"
     result = subprocess.run(["magic", "-dnull", "-noconsole", "-rcfile", str(rcfile), script.name],
                             cwd=folder, capture_output=True, text=True, timeout=600)
     (folder / "extract.log").write_text(result.stdout + result.stderr)
-    netlist = folder / f"{CELL}.magic.spice"
+    netlist = folder / f"{cell}.magic.spice"
     if "EXTRACTION DONE" not in result.stdout or not netlist.exists():
         raise ExtractError(f"Magic did not finish the extraction; see {folder / 'extract.log'}")
     return netlist.read_text()
@@ -257,6 +316,8 @@ def main():
     parser.add_argument("--gds", default=f"build/gds/{CELL}.gds")
     parser.add_argument("--schematic", default=f"build/netlist/{CELL}.spice")
     parser.add_argument("--magic", help="Magic's flat netlist, read in place of running Magic")
+    parser.add_argument("--varicap-gds", default="build/layout/svaricap.gds")
+    parser.add_argument("--varicap-magic", help="Magic's netlist of a lone varicap, read in place of running Magic")
     parser.add_argument("--work", default="build/layout/extract")
     parser.add_argument("--out", default=f"build/extracted/{CELL}.spice")
     options = parser.parse_args()
@@ -265,13 +326,19 @@ def main():
             magic_text = Path(options.magic).read_text()
         else:
             magic_text = run_magic(Path(options.gds), Path(options.work))
-        text, added, kept, dropped = rebuild(magic_text, Path(options.schematic).read_text())
+        if options.varicap_magic:
+            varicap_text = Path(options.varicap_magic).read_text()
+        else:
+            varicap_text = run_magic(Path(options.varicap_gds), Path(options.work) / "varicap", "svaricap")
+        text, added, kept, dropped, removed = rebuild(magic_text, Path(options.schematic).read_text(),
+                                                      footprint(varicap_text))
     except (ExtractError, OSError) as error:
         print(f"extract: {error}", file=sys.stderr)
         return 1
     Path(options.out).parent.mkdir(parents=True, exist_ok=True)
     Path(options.out).write_text(text)
     print(f"{options.out}: {kept} wiring capacitors kept, {dropped} to floating nodes or of zero value dropped")
+    print(f"inside the varicap footprints, held by the kit's model: {removed * 1e15:.2f} fF taken off")
     for side in TANK:
         total = sum(added[side].values())
         parts = ", ".join(f"{other} {farads * 1e15:.2f}" for other, farads in

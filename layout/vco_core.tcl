@@ -101,7 +101,9 @@ for {set position 0} {$position < 7} {incr position} {
     # plate_n: CP and CB bottoms, switch drains, RN
     r m5 [expr {$x - 7}] -39.2 [expr {$x + 7}] -36.4
     r m5 [expr {$x + 9.3}] -56 [expr {$x + 15}] -47
-    r m5 [expr {$x + 12}] -67 [expr {$x + 15}] -19
+    r m5 [expr {$x + 12}] -67 [expr {$x + 15}] -0.5
+    r metal7 [expr {$x + 10.5}] -15 [expr {$x + 15}] -6
+    stack [expr {$x + 13.5}] -10.5 5 7
     pin plate_p$unit m5 [expr {$x - 15}] -50 [expr {$x - 12}] -48
     pin plate_n$unit m5 [expr {$x + 12}] -30 [expr {$x + 15}] -28
 
@@ -156,7 +158,7 @@ for {set position 0} {$position < 7} {incr position} {
 }
 
 # bank tank buses on TopMetal2, kept narrow between the units
-pin cp metal7 -116.5 -4 116.5 -1
+pin cp metal7 -134 -4 116.5 -1
 r metal7 -116.5 -44 134 -41
 tie -128 -75.8 139 -75.5
 foreach bit {0 1 2} {

@@ -25,7 +25,7 @@ def elements(text):
 
 
 def test_known_netlist():
-    text, added, kept, dropped = rebuild(case("extract_known.spice"))
+    text, added, kept, dropped, removed = rebuild(case("extract_known.spice"))
     lines = text.splitlines()
     assert lines[2] == ".subckt vco_core vcc vss cp cn e vtune band0 band1 band2"
     found = elements(text)
@@ -50,6 +50,57 @@ def test_known_netlist():
     assert added["cp"]["plate_p0"] == pytest.approx(1.25e-15)
     assert added["cn"]["base1"] == pytest.approx(0.75e-15)
     assert added["cp"]["cn"] == added["cn"]["cp"] == pytest.approx(2.5e-15)
+
+
+def test_lone_varicap_footprint():
+    inside = extract.footprint(case("extract_varicap_lone.spice"))
+    assert inside["gate_gate"] == pytest.approx(9.97547e-15)
+    assert inside["gate_well"] == pytest.approx((9.6427e-15 + 9.73262e-15) / 2)
+    assert inside["gate_bn"] == pytest.approx((1.84786e-15 + 1.80556e-15) / 2)
+    assert inside["well_bn"] == pytest.approx(0.01389e-15)
+
+
+def with_varicap_metal(magic):
+    extra = ["C8 gate_p gate_n 15f", "C9 gate_n gate_p 5f", "C10 gate_p vtune 12f", "C11 gate_n vtune 10f",
+             "C12 gate_n vss 3f", "C13 vtune vss 1f", "C14 cp gate_p 2f"]
+    return magic.replace(".ends", "\n".join(extra) + "\n.ends")
+
+
+def test_footprint_taken_off():
+    inside = {"gate_gate": 10e-15, "gate_well": 9e-15, "gate_bn": 2e-15, "well_bn": 0.5e-15}
+    magic = with_varicap_metal(case("extract_known.spice"))
+    text, added, kept, dropped, removed = extract.rebuild(magic, case("extract_schematic.spice"), inside)
+    found = elements(text)
+
+    # gate_p-gate_n 20 fF less 10, shared in proportion; gate_p-vss 4 less 2
+    assert float(found["C8"][2]) == pytest.approx(7.5e-15)
+    assert float(found["C9"][2]) == pytest.approx(2.5e-15)
+    assert float(found["C10"][2]) == pytest.approx(3e-15)
+    assert float(found["C11"][2]) == pytest.approx(1e-15)
+    assert float(found["C7"][2]) == pytest.approx(2e-15)
+    assert float(found["C12"][2]) == pytest.approx(1e-15)
+    assert float(found["C13"][2]) == pytest.approx(0.5e-15)
+    assert removed == pytest.approx(10e-15 + 2 * 9e-15 + 2 * 2e-15 + 0.5e-15)
+
+    # the tank's own pairs are left alone
+    assert float(found["C14"][2]) == pytest.approx(2e-15)
+    assert added["cp"]["gate_p"] == pytest.approx(2e-15)
+    assert sum(added["cp"].values()) == pytest.approx(18.25e-15, abs=1e-19)
+
+
+def test_footprint_larger_than_core_fails():
+    inside = {"gate_gate": 30e-15, "gate_well": 9e-15, "gate_bn": 2e-15, "well_bn": 0.5e-15}
+    magic = with_varicap_metal(case("extract_known.spice"))
+    with pytest.raises(extract.ExtractError, match="gate_n gate_p: 30.00 fF inside"):
+        extract.rebuild(magic, case("extract_schematic.spice"), inside)
+
+
+def test_lone_varicap_garbled_fails():
+    lone = case("extract_varicap_lone.spice")
+    with pytest.raises(extract.ExtractError, match="end devices"):
+        extract.footprint("\n".join(line for line in lone.splitlines() if not line.startswith("X3")))
+    with pytest.raises(extract.ExtractError, match="not its own"):
+        extract.footprint(lone.replace("C5 dw_48_n2# a_1197_n104#", "C5 dw_48_n2# elsewhere"))
 
 
 def test_missing_varicap_fails():
@@ -82,11 +133,15 @@ def test_no_capacitors_fails():
 
 def test_command_line(tmp_path):
     out = tmp_path / "vco_core.spice"
+    magic = tmp_path / "known.spice"
+    magic.write_text(with_varicap_metal(case("extract_known.spice")))
     arguments = [sys.executable, str(ROOT / "layout" / "extract.py"), "--schematic",
-                 str(CASES / "extract_schematic.spice"), "--out", str(out), "--magic"]
-    good = subprocess.run(arguments + [str(CASES / "extract_known.spice")], capture_output=True, text=True)
+                 str(CASES / "extract_schematic.spice"), "--out", str(out),
+                 "--varicap-magic", str(CASES / "extract_varicap_lone.spice"), "--magic"]
+    good = subprocess.run(arguments + [str(magic)], capture_output=True, text=True)
     assert good.returncode == 0, good.stderr
-    assert "added on cp: 16.25 fF" in good.stdout and "added on cn: 13.25 fF" in good.stdout
+    assert "added on cp: 18.25 fF" in good.stdout and "added on cn: 13.25 fF" in good.stdout
+    assert "33.02 fF taken off" in good.stdout
     assert out.exists()
     bad = subprocess.run(arguments + [str(CASES / "extract_garbled.spice")], capture_output=True, text=True)
     assert bad.returncode == 1

@@ -1,0 +1,90 @@
+import sys
+
+import numpy as np
+
+from measure import MeasureError, enable_time, run_dir
+from regulated import changes_between, code_at, crossings, decode, held_values, mean_current, read_columns, \
+    response
+
+WAKE = ["vdiff", "en", "ready", "code0", "code1", "code2", "vcc", "vdd_d"]
+SWITCH = ["vdiff", "reg", "hi", "band0", "ready", "code0", "code1", "code2", "vcc", "vdd_d", "ivcc"]
+IDD_WINDOW_S = 20e-9
+
+
+def codes(columns):
+    return held_values(columns["time"], decode([columns[f"code{bit}"] for bit in range(3)], columns["vcc"]))
+
+
+def wake(folder):
+    columns = read_columns(folder / "reg_wake.dat", WAKE)
+    time = columns["time"]
+    t_enable = enable_time(time, columns["en"])
+    level = 0.5 * float(np.median(columns["vdd_d"]))
+    result = response(time, columns["vdiff"], columns["ready"], level, t_enable, time[-1])
+    held = codes(columns)
+    print(f"wake ready {result['t_ready'] * 1e9:.2f} ns settle {result['t_settle'] * 1e9:.2f} ns "
+          f"final {result['final']:.4f} V codes {' '.join(str(code) for _, code in held)}")
+    print(f"t_ready_ns = {result['t_response'] * 1e9:.3f}")
+    print(f"changes_after_ready = {changes_between(held, result['ready_at'], time[-1])}")
+    print(f"code = {code_at(held, time[-1])}")
+    print(f"swing_final_v = {result['final']:.4f}")
+
+
+def events(columns):
+    """Times of the reg rise, the hi change and the band change, in order."""
+    time = columns["time"]
+    found = []
+    for name, supply in (("reg", "vdd_d"), ("hi", "vdd_d"), ("band0", "vcc")):
+        level = 0.5 * float(np.median(columns[supply]))
+        edges = crossings(time, columns[name], level) + crossings(time, columns[name], level, rising=False)
+        if len(edges) != 1:
+            raise MeasureError(f"{len(edges)} edges on {name}, one expected")
+        found.append((edges[0], name))
+    found.sort()
+    if [name for _, name in found] != ["reg", "hi", "band0"]:
+        raise MeasureError("the changes come in another order than reg, hi, band")
+    return found
+
+
+def switch(folder):
+    columns = read_columns(folder / "reg_switch.dat", SWITCH)
+    time = columns["time"]
+    level = 0.5 * float(np.median(columns["vdd_d"]))
+    held = codes(columns)
+    changes = events(columns)
+    stops = [t for t, _ in changes[1:]] + [time[-1]]
+
+    worst, total = 0.0, 0
+    figures = {}
+    for (t_event, name), t_stop in zip(changes, stops):
+        result = response(time, columns["vdiff"], columns["ready"], level, t_event, t_stop)
+        count = changes_between(held, result["ready_at"], t_stop)
+        code = code_at(held, t_stop)
+        idd = -1e3 * mean_current(time, columns["ivcc"], t_stop - IDD_WINDOW_S, t_stop)
+        print(f"switch {name} at {t_event * 1e9:.1f} ns: ready {result['t_ready'] * 1e9:.2f} ns "
+              f"settle {result['t_settle'] * 1e9:.2f} ns code {code} final {result['final']:.4f} V "
+              f"idd {idd:.3f} mA changes {count}")
+        worst = max(worst, result["t_response"])
+        total += count
+        figures[name] = (code, idd)
+
+    print(f"t_reswitch_ns = {worst * 1e9:.3f}")
+    print(f"changes_after_ready = {total}")
+    print(f"code_low = {figures['reg'][0]}")
+    print(f"code_high = {figures['hi'][0]}")
+    print(f"idd_reg_low_ma = {figures['reg'][1]:.4f}")
+    print(f"idd_reg_high_ma = {figures['hi'][1]:.4f}")
+
+
+def main():
+    if len(sys.argv) != 2 or sys.argv[1] not in ("wake", "switch"):
+        raise MeasureError("usage: reg_post.py wake|switch")
+    folder = run_dir()
+    wake(folder) if sys.argv[1] == "wake" else switch(folder)
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except MeasureError as error:
+        sys.exit(f"reg_post: {error}")
