@@ -124,15 +124,17 @@ def band_summary(points):
 
 # start-up transient
 
-def read_wrdata(path):
+def read_columns(path, names):
+    """Vectors of an ngspice wrdata file, each written as a time and a value column."""
     text = read_text(path)
+    width = 2 * len(names)
     rows = []
     for number, line in enumerate(text.splitlines(), 1):
         if not line.strip():
             continue
         fields = line.split()
-        if len(fields) != 4:
-            raise MeasureError(f"line {number}: expected 4 columns, found {len(fields)}")
+        if len(fields) != width:
+            raise MeasureError(f"line {number}: expected {width} columns, found {len(fields)}")
         try:
             row = [float(f) for f in fields]
         except ValueError:
@@ -145,11 +147,18 @@ def read_wrdata(path):
     if not np.all(np.isfinite(data)):
         raise MeasureError("non-finite value")
     time = data[:, 0]
-    if np.any(np.abs(data[:, 2] - time) > 1e-6 * max(abs(time[-1]), 1e-15)):
-        raise MeasureError("the two time columns differ")
+    if np.any(np.abs(data[:, 0::2] - time[:, None]) > 1e-6 * max(abs(time[-1]), 1e-15)):
+        raise MeasureError("the time columns differ")
     if np.any(np.diff(time) < 0):
         raise MeasureError("time runs backwards")
-    return time, data[:, 1], data[:, 3]
+    columns = {name: data[:, 2 * index + 1] for index, name in enumerate(names)}
+    columns["time"] = time
+    return columns
+
+
+def read_wrdata(path):
+    columns = read_columns(path, ("diff", "en"))
+    return columns["time"], columns["diff"], columns["en"]
 
 
 def enable_time(time, v_en):

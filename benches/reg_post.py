@@ -2,9 +2,8 @@ import sys
 
 import numpy as np
 
-from measure import MeasureError, enable_time, run_dir
-from regulated import changes_between, code_at, crossings, decode, held_values, mean_current, read_columns, \
-    response
+from measure import MeasureError, enable_time, read_columns, run_dir
+from regulated import changes_between, code_at, crossings, decode, held_values, mean_current, response
 
 WAKE = ["vdiff", "en", "ready", "code0", "code1", "code2", "vcc", "vdd_d"]
 SWITCH = ["vdiff", "reg", "hi", "band0", "ready", "code0", "code1", "code2", "vcc", "vdd_d", "ivcc"]

@@ -1,35 +1,10 @@
 import numpy as np
 
 from measure import FINAL_WINDOW_S, MAX_DRIFT, SETTLE_BAND, MIN_SWING_V, MeasureError, envelope, \
-    parse_number, read_text, window_mean
+    read_columns, window_mean
 
 # the three code bits never switch at one instant, so a value held for less than this is a passing one
 MIN_HOLD_S = 2e-9
-
-
-def read_columns(path, names):
-    """Vectors of an ngspice wrdata file, each written as a time and a value column."""
-    text = read_text(path)
-    rows = []
-    for number, line in enumerate(text.splitlines(), 1):
-        if not line.strip():
-            continue
-        fields = line.split()
-        if len(fields) != 2 * len(names):
-            raise MeasureError(f"{path}: line {number}: expected {2 * len(names)} columns, found {len(fields)}")
-        rows.append([parse_number(field, "value", f"line {number}") for field in fields])
-    if len(rows) < 3:
-        raise MeasureError(f"{path}: empty or too short ({len(rows)} rows)")
-
-    data = np.array(rows)
-    time = data[:, 0]
-    if np.any(np.abs(data[:, 0::2] - time[:, None]) > 1e-6 * max(abs(time[-1]), 1e-15)):
-        raise MeasureError(f"{path}: the time columns differ")
-    if np.any(np.diff(time) < 0):
-        raise MeasureError(f"{path}: time runs backwards")
-    columns = {name: data[:, 2 * index + 1] for index, name in enumerate(names)}
-    columns["time"] = time
-    return columns
 
 
 def crossings(time, value, level, rising=True):
