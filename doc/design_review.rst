@@ -172,6 +172,66 @@ finding, the fix taken into the design, and the bench or test that covers it.
        raised it.
      - row tail_vce of signoff/vco.toml at every corner; the stress bench at the crossings.
 
+   * - DR16
+     - The model counted tail noise near 2f0 only. White noise of the bias path at the 1 MHz offset
+       moves the carrier through current pushing and costs about 1.5 dB in high mode.
+     - serious
+     - Open. The pushing term K_I^2 S_I / (2 df^2) and a quieter bias path are designed but not yet
+       landed.
+     - planned: the model bench's pushing term at each tuning point; pn_high, pn_low and the stretch
+       row.
+   * - DR17
+     - The extraction kept the metal inside each varicap footprint, which the kit's varicap model
+       already holds (198 fF in all).
+     - moderate
+     - layout/extract.py takes the capacitance of a lone varicap cell off the core, once a varicap.
+     - tests/test_extract.py (known footprint, and a footprint larger than the core, which must fail);
+       the band bench at fast gave a lowest carrier of 2.3177 GHz, and at fast with -20 C a highest
+       carrier of 2.823 GHz with 42.7 MHz of least overlap (signoff sim, extracted core).
+   * - DR18
+     - The tank sides were unequal (85.1 against 96.3 fF), mostly from cn's coupling to the cp-side
+       bank plates.
+     - minor
+     - Open in part. plate_n now crosses the cp bus and carries a TopMetal2 track beside it, and the
+       cp bus is as long as the cn bus. `make layout` prints 90.7 against 96.3 fF, so 5.5 fF apart
+       against the 2 fF asked.
+     - `make layout` (layout/extract.py prints both sides).
+   * - DR19
+     - The model's tail factor (4/9) is not the one that the adaptive-VCO reference's analysis gives
+       near 2f0.
+     - minor
+     - Open. The factor from the half-current load and the duty factor is derived but not yet landed.
+     - planned: tests/test_model.py against a known answer.
+   * - DR20
+     - Time to ready missed 300 ns with a search over all codes at the weakest crossing.
+     - serious
+     - Codes 0 and 1 are never tried, and hi selects a window of four codes searched in two trials
+       (rtl/amp_ctrl.sv).
+     - logic/amp_ctrl_tb.sv bounds the time to ready in clock cycles; the whole-circuit reg_wake
+       bench is not yet in signoff (signoff/pending).
+   * - DR21
+     - A ready that waits for the target stays low on a healthy but weak tank.
+     - serious
+     - ready rests on the alive floor; a weak tank holds the window's top code with ready high.
+     - logic/amp_ctrl_tb.sv cases of a weak and a dead tank.
+   * - DR22
+     - ready could stay high after a hi or band change, or at the next en with the clock stopped.
+     - serious
+     - en low resets the code to 7 and ready to 0 asynchronously; ready is gated at once by en, reg,
+       hi and band.
+     - logic/amp_ctrl_reset_tb.sv with the clock stopped; logic/amp_ctrl_tb.sv cases of en pulses
+       without a clock and of changes during a search.
+   * - DR23
+     - No bench measured the wake's peak V_BC, and one long regulated bench would not fit CI.
+     - moderate
+     - Two short benches (benches/reg_wake.sp, benches/reg_switch.sp) and benches/wake_stress.sp.
+     - Open: the decks exist but are not yet run in signoff (signoff/pending).
+   * - DR24
+     - The detector's load on the tank had no budget.
+     - moderate
+     - 45 kOhm and 15 fF or less differential; the detector is not yet in the top level.
+     - Open (signoff/pending).
+
 Status
 ------
 

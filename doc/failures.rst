@@ -195,3 +195,29 @@ Verdict line in CI
    SIGNOFF OPEN, but signoff follows them with the design name and a summary, so a good run was
    reported as failed. CI now takes a verdict that starts with SIGNOFF PASS or SIGNOFF OPEN, and
    only together with an exit code of 0.
+
+Regulated mode
+--------------
+
+Comparator kick-back onto the detector
+   In the detector bench at tt, the first cut of amp_cmp made every decision wrong and took 11.5 ns
+   against 5. Its three input pairs of 8 x 2 um put about 220 fF on vdet, which has only 0.15 pF
+   behind 28.6 kOhm, so each evaluation moved vdet by about 100 mV. The fix, not yet made, is a
+   smaller input stage or an isolating stage ahead of the latch. The regulated path stays out of
+   the top level until then (signoff/pending).
+
+Level shifter at the slow corner
+   The falling edge through level_up and code_sel took 4.0 ns at the slow corner against 2 ns. Not
+   yet mended.
+
+Layout
+------
+
+Unequal tank sides
+   `make layout` printed 85.1 fF added on cp against 96.3 fF on cn, because cn coupled to the seven
+   cp-side bank plates. Letting plate_n cross the cp bus added 0.4 fF a unit. A TopMetal2 track on
+   plate_n beside the cp coupling cap brought cp's coupling to plate_n to 1.3 fF a unit, against
+   1.6 fF for cn's coupling to plate_p, but it also shielded cp from vss. Extending the cp bus to the
+   cn bus's length gave 90.7 against 96.3 fF. A Metal2 strip under the cp bus (+0.5 fF) and a wider
+   cp bus (+1.4 fF, too close to the new track) were tried and dropped. The rest of the difference
+   is to vss on the switch side of the bank, which the row of units does not mirror.

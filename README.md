@@ -116,7 +116,7 @@ schematic's varicap and npn instances in place of what Magic sees there.
 
 | Figure of the drawn core | Value | Budget or rule | From |
 |---|---|---|---|
-| capacitance added on cp beyond the schematic | 85.1 fF | 120 fF (design review DR14) | `make layout` (layout/extract.py) |
+| capacitance added on cp beyond the schematic | 90.7 fF | 120 fF (design review DR14) | `make layout` (layout/extract.py) |
 | capacitance added on cn beyond the schematic | 96.3 fF | 120 fF | `make layout` |
 | farthest point of an N+ area outside a well from a substrate tie | 12.43 um | 20 um (LU.b) | `make rules` |
 | least space beside a wide Metal1 line | 1.15 um | 0.22 um (M1.e) | `make rules` |
@@ -128,8 +128,10 @@ Most of what the drawing costs in frequency sits behind the series caps, where t
 does not show it: on the bank plates inside each switch and on the varactor gates. The bank's
 off-state cap and the trim cap were cut to give it back (doc/failures.rst). The varicap's own
 interdigitated Metal1 (about 10 fF between its gates and 10 fF from each gate to the well, per
-device) is kept in the extracted netlist on top of the kit's varicap model, which may count it
-twice. That errs towards a lower band and a smaller tuning span.
+device) is already in the kit's varicap model, so layout/extract.py takes the capacitance that
+Magic finds on a lone varicap cell off the core, once a varicap (198 fF in all). The results table
+above is from the run before that change; the band bench on the new extraction gave a lowest
+carrier of 2.318 GHz at fast (signoff sim, extracted core), so band_low keeps 32 MHz.
 
 ## Running it
 
