@@ -166,7 +166,7 @@ def pmos_source(sheet, mos, resistor, net):
 
 
 def bias_dac(path):
-    s = Sheet((-100, 1400))
+    s = Sheet((-100, 2250))
     ports = {'vcc': (-60, -480), 'vss': (-60, -450), 'iref': (20, -60), 'en': (2440, 500),
              'bias0': (-60, -420), 'bias1': (-60, -390), 'bias2': (-60, -360),
              'band0': (2440, 770), 'band1': (2440, 1040), 'band2': (2440, 1310), 'tbias': (2380, -320), 'bbias': (2900, 160)}
@@ -180,6 +180,19 @@ def bias_dac(path):
                   ('eref', 'eref0', 'eref1'), ('vcc', 'vcc'))
     s.text(100, 330, 'iref diode: 16 x Nx 1 at 1.56 uA. The kit spreads npn area by 10 % per instance\n'
                      'whatever its Nx, so every unit is four instances', 0.25)
+
+    # iref filter
+    caps = [s.cap(f'CIREF{i + 1}', -200 - 100 * i, 100, 81.6, 81.6) for i in range(4)]
+    s.wire('iref', ports['iref'], (20, 40))
+    s.bus('iref', [(c['c0'][0], 40) for c in caps] + [(20, 40)])
+    for c in caps:
+        s.wire('iref', c['c0'], (c['c0'][0], 40))
+        s.wire('vss', c['c1'], (c['c1'][0], 150))
+        s.vss((c['c1'][0], 150))
+    s.text(-560, 190, '4 x 10 pF: the diode node is near 9 kOhm, so the pole at about 0.4 MHz\n'
+                      'keeps the noise of RR and the diode off the tail at 1 MHz. The node stays\n'
+                      'biased with en low and barely moves with the code, so wake-up and code\n'
+                      'steps do not wait for it', 0.25)
     s.text(100, 390, 'emitter resistors drop 0.2 V (32 kOhm a unit): divides the npn spread by 8.7\n'
                      'and keeps the forward V_BC of the units under 0.7 V at ss, -20 C', 0.25)
 
@@ -195,14 +208,28 @@ def bias_dac(path):
         emitter_stack(s, right, y + 310, bottom, (f'RD{tag}', count / 4, 123.5),
                       ((f'MS{tag}1', count / 2, 0.45, max(1, count // 4)), (f'MS{tag}2', count / 2, 0.45, max(1, count // 4))),
                       (f'e{t}', f'e{t}0', f'e{t}1'), ('en', gate))
+
+    # second half of every code branch, on its own resistor and switches
+    halves = (('U', 6, 'vcc', 150, 1560, 4), ('A', 4, 'bias0', 730, 1560, 4),
+              ('B', 8, 'bias1', 1310, 1560, 4), ('C', 16, 'bias2', 1890, 1560, 8))
+    for tag, count, gate, x, y, per_row in halves:
+        t = tag.lower()
+        names = [f'Q{tag}{count + i + 1}' for i in range(count)]
+        left, right, bottom = npn_block(s, names, x, y, per_row, 'sum', 'iref', f'e{t}h')
+        s.pin((left, y - 60), 'sum')
+        emitter_stack(s, right, y + 310, bottom, (f'RD{tag}H', count / 4, 123.5),
+                      ((f'MS{tag}3', count / 2, 0.45, max(1, count // 4)), (f'MS{tag}4', count / 2, 0.45, max(1, count // 4))),
+                      (f'e{t}h', f'e{t}h0', f'e{t}h1'), ('en', gate))
+    s.text(100, 2100, 'every code branch is two equal halves: twice the units at the diode density halve the\n'
+                      'share of the DAC branches and of the MP1 side in the tail noise at 1 MHz', 0.25)
     s.text(1690, 130, 'always-on 1.5 bit units: code 7 over code 2\n'
                       'is 2.43, so high mode keeps V_BC under 0.5 V\n'
                       'at ff, -20 C and iref +5 % while low mode keeps\n'
                       'its loop gain at ss, 85 C and iref -5 %. Code 1\n'
                       'over code 0 is 1.67: code 0 stays below a loop\n'
                       'gain of 0.9 at ss, -20 C in band 4', 0.25)
-    s.text(760, 1060, 'bits of 4, 8 and 16 npn beside an always-on unit of 6 and the buffer unit\n'
-                      'of 4, switched below the emitter resistor so an off unit draws no base current', 0.25)
+    s.text(760, 1060, 'bits of 2 x 4, 2 x 8 and 2 x 16 npn beside an always-on unit of 2 x 6 and the buffer\n'
+                      'unit of 4, switched below the emitter resistor so an off unit draws no base current', 0.25)
     s.text(760, 1120, 'resistor width follows the unit count at equal length,\n'
                       'switches scaled so every branch drops the same', 0.25)
 
@@ -222,8 +249,8 @@ def bias_dac(path):
     supply(s, mpu, 'vcc')
     s.pin(mpu['g'], 'en')
     s.wire('sum', mpu['d'], (100, -360))
-    rs1 = s.res('RS1', 320, y - 90, 2.234, 14.5)
-    mp1 = s.pmos('MP1', 300, y, 80.4, 1.0, 5)
+    rs1 = s.res('RS1', 320, y - 90, 4.468, 14.5)
+    mp1 = s.pmos('MP1', 300, y, 160.8, 1.0, 10)
     pmos_source(s, mp1, rs1, 's1')
     s.wire('sum', mp1['g'], (280, -360))
     s.wire('sum', mp1['d'], (320, -360))
@@ -286,7 +313,7 @@ def bias_dac(path):
     s.bus('tbias', [(u['c'][0], -290) for u in reps] + [(2320, -290)])
     s.bus('erep', [(u['e'][0], -180) for u in reps] + [(2950, -180)])
     s.bus('brep', [(u['b'][0], -150) for u in reps] + [(2320, -150)])
-    rb = s.res('RB', 2320, -220, 1, 6.69, flip=True)
+    rb = s.res('RB', 2320, -220, 2, 1.34, flip=True)
     s.wire('tbias', (2320, -320), (2320, -290), rb['p'])
     s.wire('brep', rb['m'], (2320, -150))
     rrep = s.res('RREP', 2950, -100, 8, 12.51, flip=True)
@@ -295,7 +322,7 @@ def bias_dac(path):
     s.vss((2950, -50))
     s.name((2380, -150), 'brep')
     s.name((2930, -180), 'erep')
-    s.text(2000, -140, '1.8 kOhm: 12 x the tail filter,\nsame base current drop', 0.25)
+    s.text(2000, -140, '209 Ohm: 12 x the tail filter,\nsame base current drop', 0.25)
     s.text(2380, -120, '415 Ohm: 12 x (19.3 Ohm tail ballast\n+ 15.3 Ohm of ind_rid)', 0.25)
     s.text(2420, -380, 'replica 5 x Nx 1 against the 12 x Nx 5 tail:\nfive instances average the per-instance spread', 0.25)
 
@@ -391,13 +418,14 @@ def tail_rid(path):
     s.wire('tb', (200, 80), (60, 80), dec['c0'])
     s.wire('vss', dec['c1'], (60, 220))
     s.vss((60, 220))
-    rf = s.res('RF', 60, -10, 2, 0.9)
+    rf = s.res('RF', 60, -10, 10, 0.4)
     s.wire('tb', rf['m'], (60, 80))
     s.wire('tbias', rf['p'], (60, -100), (-60, -100))
     s.text(-60, 610, 'pad 0.12 pF: with Cbe and 5 pF in series it tunes the 5 nH of ind_rid to 2f0, the worst\n'
                      'ss and ff cases at 85 C balanced. A larger pad lowers Re(Z_E) at resonance')
     s.text(-60, 680, '5 pF: base ac ground at 2f0, charged by the replica at wake-up')
-    s.text(100, -130, '150 Ohm: base current drop under 1 mV')
+    s.text(100, -130, '17 Ohm: its noise and that of the replica resistor, 12 x larger, reach\n'
+                      'the tail at the offset, so both are kept low; base current drop under 0.1 mV')
     s.write(path)
 
 

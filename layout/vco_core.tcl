@@ -94,7 +94,7 @@ for {set position 0} {$position < 7} {incr position} {
     # plate_p: CA bottom, CP top, switch sources, RA
     r m5 [expr {$x - 15}] -16 [expr {$x - 9.3}] -6
     r m5 [expr {$x - 15}] -72 [expr {$x - 12}] -6
-    r metal7 [expr {$x - 15}] -34.5 [expr {$x + 6.5}] -23
+    r metal7 [expr {$x - 15}] -29.8 [expr {$x - 5}] -27.6
     r via6 [expr {$x - 5}] -32 [expr {$x + 5}] -25.5
     stack [expr {$x - 13.5}] -28.7 5 7
 
@@ -158,8 +158,8 @@ for {set position 0} {$position < 7} {incr position} {
 }
 
 # bank tank buses on TopMetal2, kept narrow between the units
-pin cp metal7 -134 -4 116.5 -1
-r metal7 -116.5 -44 134 -41
+pin cp metal7 -116.5 -4 116.5 -1
+r metal7 -116.5 -44 116.5 -41
 tie -128 -75.8 139 -75.5
 foreach bit {0 1 2} {
     set y [gate_track $bit]
@@ -168,6 +168,15 @@ foreach bit {0 1 2} {
     set y [bias_track $bit]
     r m2 -128 [expr {$y - 0.3}] 128 [expr {$y + 0.3}]
     pin bank_bias$bit m2 -128 [expr {$y - 0.3}] -127 [expr {$y + 0.3}]
+}
+
+# cn rises to its varactor caps between two units and passes under the cp bus on TopMetal1,
+# and a cp track of the same shape fills the mirrored channel, so that both tank sides see
+# the same plates and substrate
+foreach {x bottom} {54 -44 -54 -39} {
+    r metal7 [expr {$x - 1}] $bottom [expr {$x + 1}] -19
+    stack $x -20 6 7
+    r metal6 [expr {$x - 1}] -20 [expr {$x + 1}] 4.5
 }
 
 # band drivers: band to bank_bias (MP, MN), bank_bias to bank_gate (MPG, MNG)
@@ -265,8 +274,7 @@ foreach x {-100.75 -61.75} {
     r metal7 [expr {-$x - 12}] 5 [expr {-$x}] 38.5
     r via6 [expr {-$x - 11}] 6 [expr {-$x - 1}] 38.5
 }
-r metal7 49.75 5 134 8
-r metal7 131 -44 134 8
+r metal7 49.75 5 100.75 8
 
 # varicaps: left column as drawn, right column mirrored
 foreach y {6 20 34} {

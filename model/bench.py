@@ -7,7 +7,7 @@ from concurrent.futures import ThreadPoolExecutor
 import numpy as np
 
 from model import equations as eq
-from model.envelope import EnvelopeError, read_waveform, settled_swing, swing_error_pct
+from model.envelope import EnvelopeError, carrier_frequency, read_waveform, settled_swing, swing_error_pct
 from model.ngspice import SOURCES, Corner, SimulationError, need, read_columns, run
 
 MODES = {"high": 7, "low": 2}
@@ -21,6 +21,17 @@ HALVES = ("q1a", "q1b", "q2a", "q2b")
 
 KICK_WIDTH = 40e-12
 KICK_FLOOR = 0.03
+
+# tail current stepped by -+5 % at 30 ns; the carrier settles within 5 ns of a kick or a step
+PUSH_SHARE = 0.05
+PUSH_STEP_S = 30e-9
+PUSH_STOP_S = 60e-9
+PUSH_WINDOWS = ((8e-9, 30e-9), (38e-9, 60e-9))
+PUSH_SETTLE = 0.05
+PUSH_FLOOR = 1e-5
+
+# the common emitter's mean rises by about 0.1 V once the pair switches
+EMITTER_TOLERANCE_V = 0.2
 
 
 def jobs():
@@ -88,14 +99,42 @@ def core(corner, point, codes, f0):
 
 
 def tail(corner, point, code, ve, f0):
+    """Collector noise density of the tail on its bias path, at 2f0 and at the offset."""
     band, vt = point
     name = f"tail_b{band}_c{code}"
     results, _ = run(corner, "tail.sp", name, {"band": band, "code": code, "vt": vt, "vcol": f"{ve:.6f}"},
-                     {"F2": f"{2 * f0:.6g}"}, fixtures=SOURCES)
-    current, density = need(results, ["itail", "tail"], name)
-    if current <= 0 or density <= 0:
+                     {"F2": f"{2 * f0:.6g}", "OFFSET": f"{eq.OFFSET_HZ:.6g}"}, fixtures=SOURCES)
+    current, density, offset = need(results, ["itail", "tail", "offset"], name)
+    if current <= 0 or density <= 0 or offset <= 0:
         raise SimulationError(f"{name}: the tail is off or silent")
-    return density
+    return {"tail": density, "offset": offset}
+
+
+def pushing(corner, point, code, device, tank_point, amplitude):
+    """K_I from the carrier of one kicked transient at the tail current less and more 5 %."""
+    band, vt = point
+    name = f"pushing_b{band}_c{code}"
+    step = PUSH_SHARE * device["current"]
+    params = {"band": band, "code": code, "vt": vt, "kick": f"{kick_current(tank_point, amplitude):.6g}",
+              "step": f"{step:.6g}"}
+    results, folder = run(corner, "pushing.sp", name, params,
+                          {"STEP_AT": f"{PUSH_STEP_S:.6g}", "STEP_END": f"{PUSH_STEP_S + 0.2e-9:.6g}",
+                           "STOP": f"{PUSH_STOP_S:.6g}"})
+    _, ve = need(results, ["points", "ve"], name)
+    if abs(ve - device["ve"]) > EMITTER_TOLERANCE_V:
+        raise SimulationError(f"{name}: the common emitter sits at {ve:.3f} V, not at {device['ve']:.3f} V, "
+                              "so the step did not reach it")
+    try:
+        time, voltage = read_waveform(folder / "pushing.dat")
+        low, high = (carrier_frequency(time, voltage, *window) for window in PUSH_WINDOWS)
+        gain = eq.pushing_gain((low["frequency"], high["frequency"]), (-step, step))
+    except (EnvelopeError, ValueError) as error:
+        raise SimulationError(f"{name}: {error}") from None
+    tolerance = max(PUSH_SETTLE * abs(high["frequency"] - low["frequency"]), PUSH_FLOOR * low["frequency"])
+    for window in (low, high):
+        if window["drift"] > tolerance:
+            raise SimulationError(f"{name}: the carrier still moves by {window['drift'] / 1e3:.1f} kHz in a window")
+    return {"gain": gain, "f_low": low["frequency"], "f_high": high["frequency"], "step": step}
 
 
 def transient_swing(corner, code, kick):
@@ -111,19 +150,22 @@ def transient_swing(corner, code, kick):
 
 # model
 
-def estimate(corner, tank_point, device, tail_density):
+def estimate(corner, tank_point, device, tail_density, bias_density=0.0, pushing_gain=0.0):
     k = eq.loop_gain(device["current"], tank_point["r_p"], device["n"], device["v_t"], device["r_degen"])
     amplitude = eq.swing(device["current"], tank_point["r_p"], device["n"], device["v_t"], device["r_degen"])
     c = eq.base_resistance_factor(device["r_b"], tank_point["r_p"], device["n"])
+    duty = eq.duty_factor(amplitude, device["n"], device["v_t"], device["r_degen"], device["current"])
     terms = {"tank": eq.noise_factor_tank(), "shot": eq.noise_factor_shot(device["n"]),
              "base": eq.noise_factor_base(device["n"], c, k),
-             "tail": eq.noise_factor_tail(tank_point["r_p"], tail_density, corner.temp)}
+             "tail": eq.noise_factor_tail(tank_point["r_p"], tail_density, corner.temp, duty)}
     factor = sum(terms.values())
-    result = {"k": k, "swing": amplitude, "c": c, "terms": terms, "factor": factor}
+    result = {"k": k, "swing": amplitude, "c": c, "duty": duty, "terms": terms, "factor": factor}
     if amplitude > 0:
         leeson = eq.leeson(factor, tank_point["r_p"], amplitude, tank_point["f0"], tank_point["q"], corner.temp)
         fm = eq.fm_phase_noise(eq.gate_sensitivity(tank_point["slope"]), tank_point["gates"])
-        result.update(leeson=eq.dbc(leeson), fm=eq.dbc(fm), pn=eq.dbc(leeson + fm))
+        push = eq.pushing_phase_noise(pushing_gain, bias_density)
+        result.update(leeson=eq.dbc(leeson), fm=eq.dbc(fm), push=eq.dbc(push) if push > 0 else -math.inf,
+                      pn_without_pushing=eq.dbc(leeson + fm), pn=eq.dbc(leeson + fm + push))
     return result
 
 
@@ -160,21 +202,41 @@ def main():
     densities = dict(zip(tail_jobs, parallel(
         lambda job: tail(corner, job[0], job[1], devices[job[0]][job[1]]["ve"], tanks[job[0]]["f0"]), tail_jobs)))
 
+    # pushing at every tuning point that has a carrier, kicked near the model's swing
+    first = {job: estimate(corner, tanks[job[0]], devices[job[0]][job[1]], densities[job]["tail"])
+             for job in tail_jobs}
+    live = [job for job in tail_jobs if first[job]["swing"] > 0]
+    pushes = dict(zip(live, parallel(lambda job: pushing(corner, job[0], job[1], devices[job[0]][job[1]],
+                                                         tanks[job[0]], first[job]["swing"]), live)))
+
     # phase noise, worst of the three tuning points
-    worst, silent = {}, []
-    print("pn: mode band vtune code k swing_v c f_tank f_shot f_base f_tail leeson_dbc fm_dbc pn_dbc")
+    worst, bare, silent = {}, {}, []
+    print("pn: mode band vtune code k swing_v c d f_tank f_shot f_base f_tail leeson_dbc fm_dbc "
+          "k_i_mhz_per_ma s_i_a2hz push_dbc pn_dbc")
     for mode, code in MODES.items():
         for point in PN_POINTS:
-            result = estimate(corner, tanks[point], devices[point][code], densities[(point, code)])
-            if result["swing"] <= 0:
-                print(f"pn: {mode} {point[0]} {point[1]} {code} {result['k']:.3f} no carrier")
+            job = (point, code)
+            if job not in pushes:
+                print(f"pn: {mode} {point[0]} {point[1]} {code} {first[job]['k']:.3f} no carrier")
                 silent.append(mode)
                 continue
+            gain = pushes[job]["gain"]
+            result = estimate(corner, tanks[point], devices[point][code], densities[job]["tail"],
+                              densities[job]["offset"], gain)
             t = result["terms"]
             print(f"pn: {mode} {point[0]} {point[1]} {code} {result['k']:.3f} {result['swing']:.4f} {result['c']:.3f} "
-                  f"{t['tank']:.2f} {t['shot']:.3f} {t['base']:.3f} {t['tail']:.3f} "
-                  f"{result['leeson']:.2f} {result['fm']:.2f} {result['pn']:.2f}")
+                  f"{result['duty']:.3f} {t['tank']:.2f} {t['shot']:.3f} {t['base']:.3f} {t['tail']:.3f} "
+                  f"{result['leeson']:.2f} {result['fm']:.2f} {gain / 1e9:.3f} {densities[job]['offset']:.3e} "
+                  f"{result['push']:.2f} {result['pn']:.2f}")
             worst[mode] = max(worst.get(mode, -math.inf), result["pn"])
+            bare[mode] = max(bare.get(mode, -math.inf), result["pn_without_pushing"])
+    print("pushing: mode band vtune code step_ma f_low_ghz f_high_ghz")
+    for (point, code), push in pushes.items():
+        mode = next(name for name, value in MODES.items() if value == code)
+        print(f"pushing: {mode} {point[0]} {point[1]} {code} {push['step'] * 1e3:.4f} "
+              f"{push['f_low'] / 1e9:.6f} {push['f_high'] / 1e9:.6f}")
+    for mode in sorted(bare):
+        print(f"worst without pushing, {mode} mode: {bare[mode]:.2f} dBc/Hz")
 
     # a mode without a carrier has no phase noise to estimate; it is printed as 0 dBc/Hz,
     # which fails every limit, and the swing comparison, which needs a live core, is not run

@@ -74,6 +74,39 @@ def settled_swing(time, voltage, window=SETTLE_WINDOW_S):
     return {"swing": final, "state": "settled", "drift": drift, "kick": kick}
 
 
+def rising_crossings(time, voltage):
+    time = np.asarray(time, dtype=float)
+    voltage = np.asarray(voltage, dtype=float)
+    rising = np.nonzero((voltage[:-1] < 0) & (voltage[1:] >= 0))[0]
+    return time[rising] - voltage[rising] * (time[rising + 1] - time[rising]) / (voltage[rising + 1] - voltage[rising])
+
+
+def carrier_frequency(time, voltage, start, stop, least_cycles=20):
+    """Carrier from the rising zero crossings inside a window, and the change between its halves."""
+    time = np.asarray(time, dtype=float)
+    voltage = np.asarray(voltage, dtype=float)
+    if time.ndim != 1 or time.shape != voltage.shape or len(time) < 8:
+        raise EnvelopeError("the waveform needs matching time and voltage columns")
+    if not (np.all(np.isfinite(time)) and np.all(np.isfinite(voltage))):
+        raise EnvelopeError("the waveform holds a value that is not finite")
+    if np.any(np.diff(time) <= 0):
+        raise EnvelopeError("time does not rise")
+    if not time[0] <= start < stop <= time[-1]:
+        raise EnvelopeError(f"the window {start * 1e9:g} to {stop * 1e9:g} ns lies outside the run")
+
+    edges = rising_crossings(time, voltage)
+    edges = edges[(edges >= start) & (edges <= stop)]
+    if len(edges) < least_cycles + 1:
+        raise EnvelopeError(f"only {max(0, len(edges) - 1)} cycles between {start * 1e9:g} and {stop * 1e9:g} ns")
+
+    def frequency(crossings):
+        return (len(crossings) - 1) / (crossings[-1] - crossings[0])
+
+    half = len(edges) // 2
+    return {"frequency": frequency(edges), "cycles": len(edges) - 1,
+            "drift": abs(frequency(edges[half:]) - frequency(edges[:half + 1]))}
+
+
 def swing_error_pct(model_swing, transistor_swing):
     """Error of the model swing against the transistors, in percent.
 

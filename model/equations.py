@@ -1,8 +1,9 @@
 """Adaptive phase-noise model of the quasi-tapped bipolar VCO.
 
 The noise factor follows Tasic, Serdijn and Long, Design of Multistandard Adaptive
-Voltage-Controlled Oscillators, section III (equations 1, 2, 9, 14, 17 and 30); the tail
-after RID is taken from .noise of the tail itself rather than from equation 21.
+Voltage-Controlled Oscillators, section III (equations 1, 2, 8, 9, 14, 17, 18 and 30); the tail
+after RID is taken from .noise of the tail itself rather than from equation 21. The bias
+path's noise at the offset is added as frequency modulation through current pushing.
 """
 import math
 
@@ -106,9 +107,33 @@ def noise_factor_base(n, c, k):
     return n * c * k / 2
 
 
-def noise_factor_tail(r_p, tail_density, temp_c):
-    """Tail noise near 2f0 converted by the switching pair, (4/9) R_p S_tail / 4kT."""
-    return 4 / 9 * r_p * tail_density / (4 * kt(temp_c))
+def duty_factor(amplitude, n, v_t, r_degen=0.0, current=0.0):
+    """Share d of the period in which both devices conduct (equation 8 with alpha = 1).
+
+    The linear region of a degenerated pair reaches 2 V_T + r_degen I at the bases, so d
+    tends to 1 / 2k at large loop gain (equation 10) with the model's own k."""
+    if amplitude <= 0:
+        return 1.0
+    return 2 / math.pi * math.asin(min(1.0, n * (2 * v_t + r_degen * current) / amplitude))
+
+
+def square_wave_weight(harmonic):
+    """|a_m|^2 of the pair's +-1 switching, a_m = 2 / (pi m) for odd m."""
+    if harmonic % 2 == 0:
+        return 0.0
+    return (2 / (math.pi * harmonic)) ** 2
+
+
+def noise_factor_tail(r_p, tail_density, temp_c, duty=0.0):
+    """Tail noise near 2f0 converted by the switching pair (equation 18, the band near 2f0 alone).
+
+    The pair steers the tail current into the tank as I s(t) / 2 with s = +-1, which gives the
+    quarter of equation 18 (the load of 1 / 2 G_TK). Noise at 2f0 + df reaches f0 + df through
+    a_1 and a_3 of s, so the band weighs |a_1|^2 + |a_3|^2 = 40 / (9 pi^2). While both devices
+    conduct, for d of the period, the tail noise divides equally between them and does not reach
+    the tank. So F_tail = (1 - d) (|a_1|^2 + |a_3|^2) / 4 R_p S_tail / 4kT."""
+    weight = square_wave_weight(1) + square_wave_weight(3)
+    return (1 - duty) * weight / 4 * r_p * tail_density / (4 * kt(temp_c))
 
 
 # phase noise
@@ -121,6 +146,21 @@ def leeson(noise_factor, r_p, amplitude, f0, q_loaded, temp_c, offset=OFFSET_HZ)
 def fm_phase_noise(gate_sensitivity, gate_densities, offset=OFFSET_HZ):
     """Narrow-band FM of the varactor gates: L = sum(K_g^2 S_v) / (2 df^2)."""
     return gate_sensitivity**2 * sum(gate_densities) / (2 * offset**2)
+
+
+def pushing_phase_noise(pushing, current_density, offset=OFFSET_HZ):
+    """Narrow-band FM of the tail current at the offset: L = K_I^2 S_I / (2 df^2)."""
+    return pushing**2 * current_density / (2 * offset**2)
+
+
+def pushing_gain(frequencies, currents):
+    """K_I = df / dI from the carrier at two tail currents, in Hz/A."""
+    (f_low, f_high), (i_low, i_high) = frequencies, currents
+    if not all(map(math.isfinite, (f_low, f_high, i_low, i_high))) or min(f_low, f_high) <= 0:
+        raise ValueError("a carrier or a current is missing")
+    if i_high == i_low:
+        raise ValueError("the two currents are equal")
+    return (f_high - f_low) / (i_high - i_low)
 
 
 def gate_sensitivity(tuning_slope):

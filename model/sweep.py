@@ -10,7 +10,7 @@ from pathlib import Path
 import numpy as np
 
 from model import equations as eq
-from model.bench import CODES, MODES, PN_POINTS, core, estimate, parallel, tail, tank
+from model.bench import CODES, PN_POINTS, core, estimate, parallel, pushing, tail, tank
 from model.envelope import EnvelopeError
 from model.ngspice import Corner, SimulationError
 
@@ -29,19 +29,28 @@ def sweep():
     densities = dict(zip(jobs, parallel(
         lambda job: tail(corner, job[0], job[1], devices[job[0]][job[1]]["ve"], tanks[job[0]]["f0"]), jobs)))
 
+    first = {job: estimate(corner, tanks[job[0]], devices[job[0]][job[1]], densities[job]["tail"]) for job in jobs}
+    live = [job for job in jobs if first[job]["swing"] > 0]
+    gains = dict(zip(live, parallel(lambda job: pushing(corner, job[0], job[1], devices[job[0]][job[1]],
+                                                        tanks[job[0]], first[job]["swing"])["gain"], live)))
+
     codes = []
     for code in CODES:
         points = []
         for point in PN_POINTS:
             t, d = tanks[point], devices[point][code]
-            result = estimate(corner, t, d, densities[(point, code)])
+            density = densities[(point, code)]
+            gain = gains.get((point, code), 0.0)
+            result = estimate(corner, t, d, density["tail"], density["offset"], gain)
             entry = {"band": point[0], "vtune": point[1], "f0": t["f0"], "current": d["current"], "k": result["k"],
                      "swing": result["swing"], "terms": result["terms"], "pn": result.get("pn")}
             if result["swing"] > 0:
                 gate = eq.gate_sensitivity(t["slope"])
                 entry["curve"] = [eq.dbc(eq.leeson(result["factor"], t["r_p"], result["swing"], t["f0"], t["q"],
-                                                   corner.temp, offset) + eq.fm_phase_noise(gate, t["gates"], offset))
+                                                   corner.temp, offset) + eq.fm_phase_noise(gate, t["gates"], offset)
+                                         + eq.pushing_phase_noise(gain, density["offset"], offset))
                                   for offset in OFFSETS]
+                entry["pushing_gain"] = gain
                 power = corner.vdd * d["current"]
                 entry["fom"] = eq.figure_of_merit(result["pn"], t["f0"], power)
             points.append(entry)

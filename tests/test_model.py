@@ -4,7 +4,8 @@ import numpy as np
 import pytest
 
 from model import equations as eq
-from model.envelope import EnvelopeError, cycle_amplitudes, read_waveform, settled_swing, swing_error_pct
+from model.envelope import (EnvelopeError, carrier_frequency, cycle_amplitudes, read_waveform, settled_swing,
+                            swing_error_pct)
 from model.ngspice import Corner, SimulationError, need, parse_results, read_columns
 
 KT_27 = 1.380649e-23 * 300.15
@@ -33,9 +34,67 @@ def test_base_term_grows_with_loop_gain():
 
 
 def test_tail_term_of_a_known_density():
-    # S = (9/4) 4kT / R_p makes the tail term exactly 1
-    density = 9 / 4 * 4 * KT_27 / 250.0
+    # (|a_1|^2 + |a_3|^2) / 4 = 10 / (9 pi^2), so S = (9 pi^2 / 10) 4kT / R_p gives exactly 1 - d
+    density = 9 * math.pi**2 / 10 * 4 * KT_27 / 250.0
     assert eq.noise_factor_tail(250.0, density, 27.0) == pytest.approx(1.0, rel=1e-6)
+    assert eq.noise_factor_tail(250.0, density, 27.0, duty=0.25) == pytest.approx(0.75, rel=1e-6)
+
+
+def test_tail_term_is_near_a_quarter_of_four_ninths():
+    density = 4 * KT_27 / 250.0
+    old_form = 4 / 9
+    assert eq.noise_factor_tail(250.0, density, 27.0) == pytest.approx(old_form / 4 * 1.0132, rel=1e-4)
+
+
+def test_square_wave_weights():
+    assert eq.square_wave_weight(1) == pytest.approx(4 / math.pi**2, rel=1e-12)
+    assert eq.square_wave_weight(3) == pytest.approx(4 / (9 * math.pi**2), rel=1e-12)
+    assert eq.square_wave_weight(2) == 0.0
+
+
+def test_duty_factor_by_hand():
+    # n 2 V_T / A = 1/2 gives d = (2/pi) asin(1/2) = 1/3
+    amplitude = 4 * 1.2 * VT_27
+    assert eq.duty_factor(amplitude, 1.2, VT_27) == pytest.approx(1 / 3, rel=1e-9)
+
+
+def test_duty_factor_with_degeneration():
+    # 10 Ohm at 2 mA widens the linear region from 2 V_T to 2 V_T + 20 mV
+    amplitude = 0.4
+    expected = 2 / math.pi * math.asin(1.2 * (2 * VT_27 + 0.02) / amplitude)
+    assert eq.duty_factor(amplitude, 1.2, VT_27, 10.0, 2e-3) == pytest.approx(expected, rel=1e-9)
+
+
+def test_duty_factor_tends_to_one_over_2k():
+    # hard-switched swing (2/pi) I R_p at loop gain k = I R_p / (4 n V_T)
+    current, r_p, n = 3e-3, 300.0, 1.25
+    k = eq.loop_gain(current, r_p, n, VT_27)
+    amplitude = 2 / math.pi * current * r_p
+    assert eq.duty_factor(amplitude, n, VT_27) == pytest.approx(1 / (2 * k), rel=0.01)
+    assert eq.duty_factor(0.01, n, VT_27) == 1.0
+
+
+def test_pushing_term_by_hand():
+    # 5.1 MHz/mA and 2.27e-10 A/rtHz at 1 MHz give -121.74 dBc/Hz
+    value = eq.pushing_phase_noise(5.1e9, 2.27e-10**2)
+    assert value == pytest.approx(5.1e9**2 * 2.27e-10**2 / 2e12, rel=1e-9)
+    assert eq.dbc(value) == pytest.approx(-121.74, abs=0.01)
+    assert eq.pushing_phase_noise(2 * 5.1e9, 2.27e-10**2) == pytest.approx(4 * value, rel=1e-12)
+    assert eq.pushing_phase_noise(5.1e9, 2.27e-10**2, offset=2e6) == pytest.approx(value / 4, rel=1e-12)
+
+
+def test_pushing_gain_keeps_its_sign_in_both_orders():
+    assert eq.pushing_gain((2.4e9, 2.4012e9), (-1e-4, 1e-4)) == pytest.approx(6e9, rel=1e-6)
+    assert eq.pushing_gain((2.4012e9, 2.4e9), (-1e-4, 1e-4)) == pytest.approx(-6e9, rel=1e-6)
+    assert eq.pushing_gain((2.4012e9, 2.4e9), (1e-4, -1e-4)) == pytest.approx(6e9, rel=1e-6)
+
+
+@pytest.mark.parametrize("frequencies, currents", [((2.4e9, float("nan")), (-1e-4, 1e-4)),
+                                                   ((0.0, 2.4e9), (-1e-4, 1e-4)),
+                                                   ((2.4e9, 2.41e9), (1e-4, 1e-4))])
+def test_pushing_gain_refuses_missing_carriers(frequencies, currents):
+    with pytest.raises(ValueError):
+        eq.pushing_gain(frequencies, currents)
 
 
 def test_leeson_by_hand():
@@ -185,6 +244,42 @@ def test_decaying_envelope_counts_as_zero():
     assert result["swing"] == 0.0
 
 
+def test_carrier_of_a_stepped_sine():
+    # 2.40 GHz to 2.41 GHz at 30 ns, timed in the two windows of the pushing run
+    time = np.linspace(0, 60e-9, 6001)
+    frequency = np.where(time < 30e-9, 2.40e9, 2.41e9)
+    phase = 2 * math.pi * np.cumsum(frequency) * 10e-12
+    voltage = 0.3 * np.sin(phase + 0.2)
+    low = carrier_frequency(time, voltage, 8e-9, 30e-9)
+    high = carrier_frequency(time, voltage, 38e-9, 60e-9)
+    assert low["frequency"] == pytest.approx(2.40e9, rel=2e-5)
+    assert high["frequency"] == pytest.approx(2.41e9, rel=2e-5)
+    assert low["drift"] < 1e5 and high["drift"] < 1e5
+    gain = eq.pushing_gain((low["frequency"], high["frequency"]), (-1e-4, 1e-4))
+    assert gain == pytest.approx(5e10, rel=0.01)
+
+
+def test_carrier_drift_shows_a_moving_window():
+    time = np.linspace(0, 60e-9, 6001)
+    frequency = 2.4e9 + 1e6 * (time / 1e-9)
+    voltage = np.sin(2 * math.pi * np.cumsum(frequency) * 10e-12)
+    assert carrier_frequency(time, voltage, 8e-9, 30e-9)["drift"] > 5e6
+
+
+def test_carrier_of_a_dead_or_garbled_run_fails():
+    time = np.linspace(0, 60e-9, 6001)
+    with pytest.raises(EnvelopeError):
+        carrier_frequency(time, 1e-3 * np.exp(-time / 1e-9), 8e-9, 30e-9)
+    voltage = np.sin(2 * math.pi * 2.4e9 * time)
+    with pytest.raises(EnvelopeError):
+        carrier_frequency(time, voltage, 38e-9, 70e-9)
+    voltage[500] = np.nan
+    with pytest.raises(EnvelopeError):
+        carrier_frequency(time, voltage, 8e-9, 30e-9)
+    with pytest.raises(EnvelopeError):
+        carrier_frequency(time[:-1], voltage, 8e-9, 30e-9)
+
+
 def test_cycle_amplitudes_refuse_garbled_samples():
     with pytest.raises(EnvelopeError):
         cycle_amplitudes([0, 1, 2], [0, 1])
@@ -211,6 +306,14 @@ def test_garbled_results_fail(text):
 def test_missing_result_fails():
     with pytest.raises(SimulationError):
         need({"n_7": 1.2}, ["n_7", "ve_7"])
+
+
+def test_tail_run_without_its_offset_noise_fails():
+    found = parse_results("result itail = 2.1e-3\nresult tail = 3.2e-23\n")
+    with pytest.raises(SimulationError):
+        need(found, ["itail", "tail", "offset"])
+    with pytest.raises(SimulationError):
+        parse_results("result itail = 2.1e-3\nresult tail = 3.2e-23\nresult offset = \n")
 
 
 def test_missing_or_garbled_data_file_fails(tmp_path):

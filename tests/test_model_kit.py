@@ -67,3 +67,38 @@ def test_base_resistance_against_its_noise(tmp_path, temp):
     r_noise = density / (4 * eq.kt(temp) * gain_squared)
     assert r_b == pytest.approx(r_noise, rel=0.02)
     assert 20 < r_b < 80
+
+
+# a kit rppd between a held node and the sensed ground, noise read at the model's offset
+RESISTOR_DECK = """* poly resistor noise at the offset
+.lib {models}/cornerRES.lib res_typ
+.temp 27
+vin in 0 dc 0 ac 1
+xr in nsense 0 rppd w=2e-6 l=3.43e-6 m=1 b=0
+vsense nsense 0 0
+hsense out 0 vsense 1
+.control
+set num_threads=1
+noise v(out) vin lin 1 1meg 1meg
+let density = onoise_spectrum^2
+echo "result density = $&density"
+.endc
+.end
+"""
+
+
+def test_rppd_makes_thermal_noise_at_the_offset(tmp_path):
+    if not MODELS.is_dir():
+        pytest.fail("PDK_ROOT does not hold the ihp-sg13g2 ngspice models")
+    # rppd is an OSDI model, which the kit's own spiceinit loads
+    (tmp_path / ".spiceinit").write_text((MODELS.parent / ".spiceinit").read_text())
+    deck = tmp_path / "rppd.sp"
+    deck.write_text(RESISTOR_DECK.format(models=MODELS))
+    environ = {**os.environ, "PDK": "ihp-sg13g2"}
+    result = subprocess.run(["ngspice", "-b", str(deck)], cwd=tmp_path, capture_output=True, text=True, env=environ)
+    assert result.returncode == 0, result.stdout + result.stderr
+    density = parse_results(result.stdout)["density"]
+
+    # 70e-6 / w + 260 l / w of the kit's symbol, 479.6 Ohm
+    resistance = 70e-6 / 2e-6 + 260.0 * 3.43e-6 / 2.006e-6
+    assert density == pytest.approx(4 * eq.kt(27) / resistance, rel=0.05)

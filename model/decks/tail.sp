@@ -1,4 +1,4 @@
-* tail: collector noise of the rid tail at 2f0, collector held at the core's common emitter
+* tail: collector noise of the rid tail at 2f0 and at the offset, collector held at the core's common emitter
 
 ven en_drive 0 {vdd}
 vnoise_in noise_in 0 dc 0 ac 1
@@ -24,5 +24,11 @@ destroy all
 noise v(nrid) vnoise_in lin 1 @F2@ @F2@
 let density = onoise_spectrum^2
 echo "result tail = $&density"
+destroy all
+
+* bias path and tail at the offset, which move the carrier through pushing
+noise v(nrid) vnoise_in lin 1 @OFFSET@ @OFFSET@
+let density = onoise_spectrum^2
+echo "result offset = $&density"
 .endc
 .end
