@@ -7,13 +7,15 @@ export PDK
 .DELETE_ON_ERROR:
 
 XSCHEMRC := $(PDK_ROOT)/$(PDK)/libs.tech/xschem/xschemrc
-CELLS := vco_core tail_rid bias_dac cml_buf
+CELLS := vco_core tail_rid bias_dac cml_buf amp_det amp_cmp level_up level_dn code_sel
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
 PYTHON ?= python3
 
 .PHONY: all setup netlists test signoff osc crossings clean
 
 all: netlists
+
+include logic/logic.mk
 
 netlists: $(NETLISTS)
 
@@ -31,10 +33,10 @@ setup:
 test: setup netlists
 	$(PYTHON) -m pytest -q tests
 
-signoff: netlists
+signoff: netlists layout cosim
 	signoff run signoff/vco.toml
 
-osc: setup netlists layout
+osc: setup netlists layout cosim
 	signoff sim signoff/vco.toml osc --corner tt
 
 # every block's shortest bench at every crossing, outside CI (about 17 minutes with CROSSING_JOBS=7)

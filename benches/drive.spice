@@ -4,9 +4,14 @@
 vvcc vcc 0 {vdd}
 
 * codes from cmos levels through 200 ohm
-vband0 band0_drive 0 {vdd*(band-2*floor(band/2))}
-vband1 band1_drive 0 {vdd*(floor(band/2)-2*floor(band/4))}
-vband2 band2_drive 0 {vdd*floor(band/4)}
+* the band code may step once, by band_step at band_step_time
+.param band_step=0 band_step_time=1
+vband0 band0_drive 0 pwl(0 {vdd*(band-2*floor(band/2))} {band_step_time} {vdd*(band-2*floor(band/2))}
++ {band_step_time+100p} {vdd*(band+band_step-2*floor((band+band_step)/2))})
+vband1 band1_drive 0 pwl(0 {vdd*(floor(band/2)-2*floor(band/4))} {band_step_time} {vdd*(floor(band/2)-2*floor(band/4))}
++ {band_step_time+100p} {vdd*(floor((band+band_step)/2)-2*floor((band+band_step)/4))})
+vband2 band2_drive 0 pwl(0 {vdd*floor(band/4)} {band_step_time} {vdd*floor(band/4)}
++ {band_step_time+100p} {vdd*floor((band+band_step)/4)})
 rband0 band0_drive band0 200
 rband1 band1_drive band1 200
 rband2 band2_drive band2 200

@@ -1,4 +1,4 @@
-* vtune drive and loads shared by the whole-vco benches, with drive.spice
+* vtune drive and loads shared by the fixed-mode whole-vco benches, with drive.spice
 * the deck sets .param vt
 
 vvccpre vccpre 0 {vdd}
@@ -8,5 +8,5 @@ vvtune vtune_drive 0 {vt}
 rvtune vtune_drive vtune 5k
 cvtune vtune 0 20p
 
-xvco vcc 0 en bias0 bias1 bias2 band0 band1 band2 vtune iref outp outn cp cn vco_tank_nodes
+xvco vcc 0 en bias0 bias1 bias2 band0 band1 band2 vtune iref outp outn cp cn vco_fixed_nodes
 xpre outp outn vccpre 0 prescaler

@@ -4,18 +4,19 @@
 .include pins.spice
 .include fixtures.spice
 
-.param band=7 code=2 vt=0.2 sigma=1u
+.param band=7 code=2 vt=0.2 noise_density=0
 ven en_drive 0 pulse(0 {vdd} 5n 100p 100p 1 2)
 iac cp cn dc 0 ac 1
 
-* tank noise, white and seeded, sigma^2 = density / (2 x 20 ps)
-inoise cp cn dc 0 trrandom(2 20p 0 {sigma} 0)
+* tank noise as seeded tones at the density of the tank's loss that the noise analysis finds;
+* a sampled source (trrandom) set a breakpoint every 20 ps and cost about four times the time points
+.include tank_noise.spice
 
 .control
 set num_threads=1
 foreach band 7 0
   alterparam band=$band
-  alterparam sigma=1u
+  alterparam noise_density=0
   reset
   * the varicap well diode is held at constant vj, as in the other benches
   foreach n 1 2 3 4 5 6
@@ -34,12 +35,11 @@ foreach band 7 0
   end
   noise v(cp,cn) iac lin 201 2.0g 2.9g
   let density = vecmax(noise1.onoise_spectrum)^2 / $rp_ohm^2
-  let sig = sqrt(density / 40p)
-  echo "tank band $band rp $rp_ohm ohm, noise $&density A2/Hz, sigma $&sig A"
-  set sigma_a = "$&sig"
+  echo "tank band $band rp $rp_ohm ohm, noise $&density A2/Hz"
+  set density_a = "$&density"
   destroy all
 
-  alterparam sigma=$sigma_a
+  alterparam noise_density=$density_a
   reset
   foreach n 1 2 3 4 5 6
     altermod xvco.xcore.xcvar$n:dsubw tlevc=1

@@ -1,10 +1,10 @@
-* supply: mean vcc current of the macro in steady oscillation, band 7, both modes
+* supply: mean vcc current of the whole macro in steady oscillation, band 7, both fixed modes, clock running
 .include ../spice/vco.spice
 .include drive.spice
-.include pins.spice
+.include reg_pins.spice
 .include fixtures.spice
 
-.param band=7 code=7 vt=0.65
+.param band=7 code=7 vt=0.65 clocked=1
 ven en_drive 0 {vdd}
 ikick cp cn pulse(0 1m 0.2n 50p 50p 0.2n 1)
 

@@ -176,10 +176,13 @@ finding, the fix taken into the design, and the bench or test that covers it.
      - The model counted tail noise near 2f0 only. White noise of the bias path at the 1 MHz offset
        moves the carrier through current pushing and costs about 1.5 dB in high mode.
      - serious
-     - Open. The pushing term K_I^2 S_I / (2 df^2) and a quieter bias path are designed but not yet
-       landed.
-     - planned: the model bench's pushing term at each tuning point; pn_high, pn_low and the stretch
-       row.
+     - The model adds the pushing term K_I^2 S_I / (2 df^2), with S_I from a .noise of the bias path
+       into the tail collector and K_I from a two-point current step, both at the corner of the
+       point. More filtering at the tail base, with a fast charge at wake-up, won back most of the
+       cost. The model bench at fast gave -117.00 dBc/Hz in high mode with the term (-118.05
+       without it), 1.0 dB over the stretch row.
+     - the model bench prints K_I, S_I and the term at every point (rows pn_high, pn_low,
+       pn_high_stretch at every corner); tests/test_model.py checks the term by hand.
    * - DR17
      - The extraction kept the metal inside each varicap footprint, which the kit's varicap model
        already holds (198 fF in all).
@@ -189,26 +192,33 @@ finding, the fix taken into the design, and the bench or test that covers it.
        the band bench at fast gave a lowest carrier of 2.3177 GHz, and at fast with -20 C a highest
        carrier of 2.823 GHz with 42.7 MHz of least overlap (signoff sim, extracted core).
    * - DR18
-     - The tank sides were unequal (85.1 against 96.3 fF), mostly from cn's coupling to the cp-side
-       bank plates.
+     - The tank sides were unequal (85.1 against 96.3 fF). Most of the difference was cn's route
+       to its right-hand varactor caps, which ran round the end of the cp bus on TopMetal2 over bare
+       substrate; cn's coupling to the cp-side bank plates was the smaller part.
      - minor
-     - Open in part. plate_n now crosses the cp bus and carries a TopMetal2 track beside it, and the
-       cp bus is as long as the cn bus. `make layout` prints 90.7 against 96.3 fF, so 5.5 fF apart
-       against the 2 fF asked.
-     - `make layout` (layout/extract.py prints both sides).
+     - cn now passes under the cp bus on TopMetal1 in a gap between two bank units, a cp track of
+       the same shape fills the mirror-image gap, the bus extensions kept only for balance are gone,
+       and a narrow bar replaces the wide TopMetal2 plate from each plate_p track to its MIM vias.
+       `make layout` prints 93.44 fF added on cp and 93.78 fF on cn.
+     - `make layout` (layout/extract.py prints both sides); signoff/vco_core.toml (core_band_high,
+       DRC, LVS).
    * - DR19
      - The model's tail factor (4/9) is not the one that the adaptive-VCO reference's analysis gives
        near 2f0.
      - minor
-     - Open. The factor from the half-current load and the duty factor is derived but not yet landed.
-     - planned: tests/test_model.py against a known answer.
+     - model/equations.py derives F_tail from the pair's square-wave switching into the half-current
+       load: (1 - d) (|a_1|^2 + |a_3|^2) / 4 R_p S_tail / 4kT, with |a_m| = 2 / (pi m) and the duty
+       factor d of the reference's section III, in which both devices conduct and the tail noise
+       does not reach the tank.
+     - tests/test_model.py (the factor by hand, the square-wave weights, the duty factor by hand,
+       with degeneration and its limit 1 / 2k); the model bench prints d at every point.
    * - DR20
      - Time to ready missed 300 ns with a search over all codes at the weakest crossing.
      - serious
      - Codes 0 and 1 are never tried, and hi selects a window of four codes searched in two trials
        (rtl/amp_ctrl.sv).
-     - logic/amp_ctrl_tb.sv bounds the time to ready in clock cycles; the whole-circuit reg_wake
-       bench is not yet in signoff (signoff/pending).
+     - logic/amp_ctrl_tb.sv bounds the time to ready in clock cycles; reg_wake (rows t_ready at
+       every corner and t_ready_slow_hot_iref_low at ss, 1.35 V, 85 C, iref -5 %).
    * - DR21
      - A ready that waits for the target stays low on a healthy but weak tank.
      - serious
@@ -224,13 +234,18 @@ finding, the fix taken into the design, and the bench or test that covers it.
    * - DR23
      - No bench measured the wake's peak V_BC, and one long regulated bench would not fit CI.
      - moderate
-     - Two short benches (benches/reg_wake.sp, benches/reg_switch.sp) and benches/wake_stress.sp.
-     - Open: the decks exist but are not yet run in signoff (signoff/pending).
+     - Two short regulated benches (reg_wake, reg_switch) and two wake benches at the fast-cold
+       crossing with iref +5 %: wake_fixed in fixed high mode on the fixed-mode view, and wake_stress
+       in the regulated high target on the whole macro with the controller's RTL.
+     - rows vbc_wake and vbc_wake_fixed; t_ready, wake_changes, t_reswitch and switch_changes.
    * - DR24
      - The detector's load on the tank had no budget.
      - moderate
-     - 45 kOhm and 15 fF or less differential; the detector is not yet in the top level.
-     - Open (signoff/pending).
+     - 45 kOhm or more and 15 fF or less differential. Emitter followers of Nx 1 on the tank keep it
+       near 2 to 4 MOhm and 2.6 fF at every corner, with en high and low. The detector stays on the
+       tank in the fixed mode, so every fixed-mode bench carries it.
+     - rows det_load_r and det_load_c (detector bench, at 0.2 and 0.35 V and with en low, every
+       corner); the fixed-mode rows run with the detector attached.
 
 Status
 ------

@@ -202,22 +202,70 @@ Regulated mode
 Comparator kick-back onto the detector
    In the detector bench at tt, the first cut of amp_cmp made every decision wrong and took 11.5 ns
    against 5. Its three input pairs of 8 x 2 um put about 220 fF on vdet, which has only 0.15 pF
-   behind 28.6 kOhm, so each evaluation moved vdet by about 100 mV. The fix, not yet made, is a
-   smaller input stage or an isolating stage ahead of the latch. The regulated path stays out of
-   the top level until then (signoff/pending).
+   behind 28.6 kOhm, so each evaluation moved vdet by about 100 mV. The input pairs now drive a
+   resistively loaded preamplifier, and the latch has PMOS inputs on the preamplifier's outputs, so
+   the latch's kick-back never reaches vdet.
+
+High target selected with the wrong gate
+   The high pair's switch took its gate from an inverter of s1_b, so with sel1 high the alive pair
+   and none of the high pairs was selected. The high pair's switch now takes s1_b itself (low
+   selects), and the detector bench ramps the swing across each threshold with its own select.
+
+Comparator stuck at one decision
+   With the detector's level shift at 110 um of rppd (about 0.26 V), the preamplifier's PMOS tail
+   sat at 1.40 V of 1.5 V at tt and worked in triode; the detector bench read dec = 1 throughout.
+   The shift is 170 um (0.4 V), which leaves about 0.2 V across the tail at every corner, because
+   the headroom V_BE + shift - V_SG does not move with vcc.
+
+Decisions biased toward dec = 1
+   After the shift was mended, the latch still resolved with op low at every compare, below the
+   threshold as well as above it, with about 10 mV at the preamplifier's input. The hold latch
+   loaded op with a 3 um PMOS and on with a 2 um one; the slower op side lost every race. Both
+   halves are now 3 um PMOS and 0.5 um NMOS, and the bench at tt makes no wrong decision (thresholds
+   118.6, 234.1 and 324.7 mV against targets of 120, 235 and 320 mV).
+
+Detector too slow for its budget
+   With 9.4 uA through 1 um rppd and 54 fF at vdet, a swing step of 0.15 V took 39 ns to settle
+   within 2 mV, and a code step of 20 mV took about 30 ns, against 10 ns. Taking the 54 fF off alone
+   made it slower at the start of the tail, because the comparator's clocked kick-back then moved
+   vdet further. Doubling the sink current and the rppd width (same drop, half the resistance) and
+   cutting the cap to 24 fF gave 12.8 ns to 2 mV at tt; the bench now measures to 10 % of the step,
+   because the 2f0 ripple and the kick-back (1.8 to 2.3 mVpp) made a 2 mV band catch the ripple
+   rather than the settling. The detector takes 47 uA against 60.
+
+Operating point of the detector bench at slow
+   At ss, 1.35 V, -20 C, ngspice found no operating point for the detector and comparator: gmin and
+   source stepping both failed. The regulated decks and the detector bench set rshunt = 1 TOhm,
+   which gives every node a path to ground, 1 pA a volt.
 
 Level shifter at the slow corner
-   The falling edge through level_up and code_sel took 4.0 ns at the slow corner against 2 ns. Not
-   yet mended.
+   The falling edge through level_up and code_sel took 4.0 ns at the slow corner against 2 ns,
+   because the hv inverter that makes in_b from the vdd_d-level input was too slow at 1.08 V and
+   -20 C. level_up now makes in_b with a thin-oxide inverter on vdd_d, and pulls its outputs up
+   straight from the input through two small PMOS: 0.86, 1.27 and 0.68 ns at tt, slow and fast.
+
+Detector wake-up
+   In the first whole-macro wake, the detector's bias took about 50 ns to reach its gates after en,
+   because its PMOS mirror was 20 um x 2 um with two fingers on 6.25 uA. An 8 um x 1 um pair moves
+   the gates within about 10 ns.
+
+Cost of the seeded noise source in the regulated decks
+   The startup bench's trrandom source puts a breakpoint every 20 ps, where ngspice restarts at
+   first order with a short step; in the whole macro with the controller in d_cosim this gave 4.4
+   times the time points. The regulated decks inject the same density as 46 seeded tones 20 MHz
+   apart across 2.0 to 2.9 GHz (benches/tank_noise.spice, written by benches/gen_tones.py).
 
 Layout
 ------
 
 Unequal tank sides
-   `make layout` printed 85.1 fF added on cp against 96.3 fF on cn, because cn coupled to the seven
-   cp-side bank plates. Letting plate_n cross the cp bus added 0.4 fF a unit. A TopMetal2 track on
-   plate_n beside the cp coupling cap brought cp's coupling to plate_n to 1.3 fF a unit, against
-   1.6 fF for cn's coupling to plate_p, but it also shielded cp from vss. Extending the cp bus to the
-   cn bus's length gave 90.7 against 96.3 fF. A Metal2 strip under the cp bus (+0.5 fF) and a wider
-   cp bus (+1.4 fF, too close to the new track) were tried and dropped. The rest of the difference
-   is to vss on the switch side of the bank, which the row of units does not mirror.
+   `make layout` printed 85.1 fF added on cp against 96.3 fF on cn. Letting plate_n cross the cp
+   bus, a TopMetal2 track on plate_n beside the cp coupling cap and a cp bus as long as the cn bus
+   brought it to 90.7 against 96.3 fF. Cutting cn's route to its right-hand varactor caps in a
+   scratch build then showed the real cause: that route ran round the end of the cp bus on
+   TopMetal2 over bare substrate and put about 4.8 fF more to vss on cn than on cp (cp 90.61, cn
+   90.86 fF without it). cn now passes under the cp bus on TopMetal1 in a gap between two bank
+   units, and a cp track of the same shape sits in the mirror-image gap. The wide TopMetal2 plate
+   from each plate_p track to its MIM vias reached within 6.5 um of the cn bus and gave plate_p
+   1.58 fF a unit to cn against 1.29 fF from plate_n to cp; a 2.2 um bar replaced it. The sides are
+   now 93.44 and 93.78 fF.

@@ -5,9 +5,9 @@ module amp_ctrl_tb;
     localparam real PERIOD = 31.25;
     localparam real SETTLE_NS = 20.0;
     localparam real SHIFTER_NS = 2.0;
-    localparam real ALIVE_MV = 80.0;
-    localparam real LOW_TARGET_MV = 230.0;
-    localparam real HIGH_TARGET_MV = 290.0;
+    localparam real ALIVE_MV = 120.0;
+    localparam real LOW_TARGET_MV = 235.0;
+    localparam real HIGH_TARGET_MV = 320.0;
     localparam real WAKE_LIMIT_NS = 400.0;
 
     logic clk = 1'b0;
@@ -66,21 +66,24 @@ module amp_ctrl_tb;
     logic [2:0] code_last = 3'd7;
     logic [2:0] code_before = 3'd7;
 
+    // differential peak swing of the whole macro at tt, band 7, vtune 0.2 V, from kicked
+    // transients of the fixed mode; code 0 decays. Band tracking holds the swing within a few
+    // per cent across the bands.
     function automatic real code_swing_mv(input logic [2:0] c);
         case (c)
-            3'd0: return 120.0;
-            3'd1: return 170.0;
-            3'd2: return 220.0;
-            3'd3: return 270.0;
-            3'd4: return 315.0;
-            3'd5: return 355.0;
-            3'd6: return 390.0;
-            default: return 420.0;
+            3'd0: return 0.0;
+            3'd1: return 120.0;
+            3'd2: return 172.0;
+            3'd3: return 225.0;
+            3'd4: return 278.0;
+            3'd5: return 330.0;
+            3'd6: return 383.0;
+            default: return 435.0;
         endcase
     endfunction
 
     function automatic real steady_swing_mv(input logic [2:0] c, input logic [2:0] b);
-        return strength * corner_scale * code_swing_mv(c) * (1.0 - 0.025 * b);
+        return strength * corner_scale * code_swing_mv(c) * (1.0 + 0.005 * (7 - b));
     endfunction
 
     always @(posedge en) en_rise_ns = $realtime;
@@ -261,9 +264,9 @@ module amp_ctrl_tb;
                     b = band_list[i];
                     start_case($sformatf("wake %s hi %0d band %0d", corner_names[c], h, b));
                     case (c)
-                        0: corner(0.85, 150.0, 1.0);
+                        0: corner(0.79, 150.0, 1.0);
                         1: corner(1.0, 100.0, 1.0);
-                        default: corner(1.15, 70.0, 1.0);
+                        default: corner(1.04, 70.0, 1.0);
                     endcase
                     wake(h, b, i % 2 ? PERIOD - 0.2 : 0.2, edges);
                     check_held(h, b, 12);
@@ -305,7 +308,7 @@ module amp_ctrl_tb;
 
         start_case("band change during search");
         reset_off(1'b1, 3'd7);
-        corner(0.85, 150.0, 1.0);
+        corner(0.79, 150.0, 1.0);
         en = 1'b1;
         wait (sel !== 2'd0);
         repeat (3) @(posedge clk);
@@ -314,7 +317,7 @@ module amp_ctrl_tb;
 
         // hi and band changes while held
         start_case("hi change while held");
-        corner(1.15, 70.0, 1.0);
+        corner(1.04, 70.0, 1.0);
         wake(1'b1, 3'd3, 0.2, edges);
         check_held(1'b1, 3'd3, 4);
         #5;

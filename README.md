@@ -18,11 +18,24 @@ corner. doc/datasheet.rst is the reference manual, with the plots and the schema
       │            vtune ───────► │ vco_core         │ ─► cml_buf ──┼─► outp, outn
       │        band[2:0] ──┬────► │ pair, taps, var, │      ▲       │   (prescaler)
       │                    │      │ band bank        │      │       │
-      │                    │      └────────┬─────────┘      │       │
-      │                    ▼               │ e              │       │
- iref ─► bias_dac ── tbias ──────────► tail_rid ── le ── ind_rid ── vss
- en, bias[2:0] ─►  └── bbias ──────────────────────────────┘
+      │                    │      └───┬──────────┬───┘      │       │
+      │                    ▼          │ e        │ cp, cn   │       │
+ iref ─► bias_dac ─ tbias ─────► tail_rid ─ le ─ ind_rid ─ vss      │
+      │     ▲   └─ bbias ────────────────────────┼──────────┘
+      │     │ code[2:0]                          ▼
+      │  code_sel ◄── bias[2:0], reg          amp_det ─ vdet, three thresholds ─► amp_cmp
+      │     ▲ rcode[2:0]                                          sel, clk ──►  │ dec
+      │  level_up x 7 (code, sel, clk, reg)                                     ▼
+ ─────┼─────────────────────────────────────── vcc domain ─────────────── level_dn x 5
+ vdd_d│     ▲                                                  vdd_d domain     │ dec, en, band
+      └─ amp_ctrl (SystemVerilog on the kit's 1.2 V stdcells) ◄─────────────────┘
+            ▲ clk (32 MHz), reg, hi                 └──► ready
 ```
+
+In the fixed mode (reg = 0) the bias pins set the code, as before. In the regulated mode (reg = 1)
+the controller starts each wake at code 7, checks the detector's alive floor, searches the window
+that hi selects (codes 2 to 5 for the low target, 4 to 7 for the high target) for the least code
+whose swing reaches the target, holds it and raises ready.
 
 ## Results
 
@@ -74,15 +87,20 @@ against 0.3).
 
 ## Ports
 
-| Port | Direction | Range | Function |
-|---|---|---|---|
-| vcc, vss | supply | 1.35 to 1.65 V | one supply for every block |
-| en | in | CMOS to vcc | 1 runs the VCO, 0 stops the core, buffer and DAC branch current |
-| bias[2:0] | in | CMOS to vcc | core current about (0.38 + 0.25 x code) mA x (1 + band/16) at tt |
-| band[2:0] | in | CMOS to vcc | band code, 0 is the highest frequency |
-| vtune | in | 0.2 to 1.1 V | fine tuning, frequency rises with vtune |
-| iref | in | 25 uA plus or minus 5 %, into the pin | bias reference |
-| outp, outn | out | CML, about vcc - 0.15 V | prescaler drive |
+| Port | Domain | Direction | Range | Function |
+|---|---|---|---|---|
+| vcc, vss | vcc | supply | 1.35 to 1.65 V | supply of every analog block, the detector, comparator and shifters included |
+| vdd_d | vdd_d | supply | 1.08 to 1.32 V | the radio's digital supply, for the controller and the shifters' thin-oxide side |
+| en | vcc | in | CMOS to vcc | 1 runs the VCO, 0 stops the core, buffer and DAC branch current and resets the controller (code 7, ready low) at once; en is low while vdd_d comes up |
+| bias[2:0] | vcc | in | CMOS to vcc | fixed mode: core current about (0.38 + 0.25 x code) mA x (1 + band/16) at tt |
+| band[2:0] | vcc | in | CMOS to vcc | band code, 0 is the highest frequency |
+| vtune | vcc | in | 0.2 to 1.1 V | fine tuning, frequency rises with vtune |
+| iref | vcc | in | 25 uA plus or minus 5 %, into the pin | bias reference |
+| reg | vdd_d | in | CMOS to vdd_d | 1 selects the regulated mode |
+| hi | vdd_d | in | CMOS to vdd_d | regulated target: 1 high (codes 4 to 7), 0 low (codes 2 to 5) |
+| clk | vdd_d | in | 32 MHz, CMOS to vdd_d | the radio's reference clock, for the controller and the comparator |
+| ready | vdd_d | out | CMOS to vdd_d | regulated mode: the code is held and the tank passed the alive floor |
+| outp, outn | vcc | out | CML, about vcc - 0.15 V | prescaler drive |
 
 ## Blocks
 
