@@ -18,10 +18,12 @@ ctankn cn 0 4.25p
 rtank cp cn 1.35k
 
 * envelope in volts of differential peak: a step down and up, then a ramp across each threshold
-* at 3.7 to 4.8 mV a clock period, with sel at alive, low and high (targets 0.12, 0.235, 0.32 V);
-* the low and high ramps reach 0.31 and 0.40 V, because the thresholds lie about 12 % higher at slow
-venv env 0 pwl(0 0.35 100n 0.35 100.2n 0.2 150n 0.2 150.2n 0.35 250n 0.35 260n 0.07
-+ 1100n 0.17 1110n 0.18 1950n 0.31 1960n 0.27 2800n 0.40)
+* at 4.5 to 7.2 mV a clock period, with sel at alive, low and high (targets 0.12, 0.235, 0.32 V).
+* The ramps reach 0.17, 0.32 and 0.42 V of drive, because the thresholds lie about 12 % higher at
+* slow, where the tank swings about 10 % below the drive.
+* sel changes on a rising clock edge, half a period before the next compare
+venv env 0 pwl(0 0.35 100n 0.35 100.2n 0.2 150n 0.2 150.2n 0.35 250n 0.35 260n 0.09
++ 812n 0.17 814n 0.20 1375n 0.32 1377n 0.29 1940n 0.42)
 bdrive cn cp i = v(env)/250*sin(2*3.141592654*2.44e9*time)
 
 * probes at the detector pins
@@ -57,8 +59,8 @@ ven en_drive 0 {vdd*enable}
 ren en_drive en 200
 vclk clk_drive 0 pulse(0 {vdd_d} 0 100p 100p 15.525n 31.25n)
 rclk clk_drive clk_in 200
-vsel0 sel0_drive 0 pwl(0 0 1100n 0 1100.1n {vdd_d} 1950n {vdd_d} 1950.1n 0)
-vsel1 sel1_drive 0 pwl(0 0 1950n 0 1950.1n {vdd_d})
+vsel0 sel0_drive 0 pwl(0 0 812.5n 0 812.6n {vdd_d} 1375n {vdd_d} 1375.1n 0)
+vsel1 sel1_drive 0 pwl(0 0 1375n 0 1375.1n {vdd_d})
 rsel0 sel0_drive sel0_in 200
 rsel1 sel1_drive sel1_in 200
 xupclk vcc_cmp 0 vdd_d clk_in clk level_up
@@ -73,7 +75,7 @@ xload load_y dec_d vdd_d 0 sg13g2_inv_1
 .control
 set num_threads=1
 save v(cp) v(cn) v(cp_det) v(cn_det) v(vdet) v(dec) v(clk) v(half) i(vprobep) i(vproben) i(vvdet) i(vvcmp)
-tran 20p 2800n 0 20p
+tran 20p 1940n 0 20p
 
 let vd = v(cp_det) - v(cn_det)
 let id = (i(vprobep) - i(vproben))/2
@@ -115,19 +117,20 @@ let step = (vhigh - vlow)*1e3
 let ripple_mv = ripple*1e3
 echo "vdet step $&step mV, 2f0 ripple $&ripple_mv mVpp"
 
-meas tran idet avg i(vvdet) from=250n to=2800n
-meas tran icmp avg i(vvcmp) from=250n to=2800n
+meas tran idet avg i(vvdet) from=250n to=1940n
+meas tran icmp avg i(vvcmp) from=250n to=1940n
 let idet_ua = -idet*1e6
 let icmp_ua = -icmp*1e6
 
 * each threshold as the tank swing at the first decision above it; dec must be low over the
 * window before that decision and high after it. The alive window opens 310 ns in, after the
-* decision at 297 ns that still sees the detector coming down from the 0.35 V swing
+* decision at 297 ns that still sees the detector coming down from the 0.35 V swing; the others
+* open after the first decision with the new select has reached dec
 let failures = 0
 let worst_delay = 0
 set names = ( alive low high )
-set starts = ( 310n 1132n 1982n )
-set ends = ( 1100n 1950n 2800n )
+set starts = ( 310n 850n 1412n )
+set ends = ( 812n 1375n 1940n )
 foreach k 1 2 3
   set name = $names[$k]
   set start = $starts[$k]

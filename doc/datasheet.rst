@@ -38,12 +38,34 @@ Ports
    * - vcc, vss
      - supply
      - 1.35 to 1.65 V
-     - one supply for every block
+     - every analog block, the detector, the comparator and the shifters' vcc side
+   * - vdd_d
+     - supply
+     - 1.08 to 1.32 V
+     - the radio's digital supply, for the controller and the shifters' thin-oxide side
    * - en
      - in
      - CMOS to vcc
      - 1 runs the VCO; 0 stops the core, the buffer and the DAC branches, while the iref diode stays
-       biased
+       biased, and resets the controller at once to code 7 with ready low. en must be low while
+       vdd_d comes up, because the controller's flops come up unknown
+   * - reg
+     - in
+     - CMOS to vdd_d
+     - 1 selects the regulated mode; 0 gives the fixed mode, in which bias[2:0] sets the code
+   * - hi
+     - in
+     - CMOS to vdd_d
+     - regulated target: 1 the high target (codes 4 to 7), 0 the low target (codes 2 to 5)
+   * - clk
+     - in
+     - 32 MHz, CMOS to vdd_d
+     - the radio's reference clock, for the controller and the comparator
+   * - ready
+     - out
+     - CMOS to vdd_d
+     - regulated mode: the search has ended on a code whose tank passed the alive floor; low at
+       once when en, reg, hi or band changes
    * - bias[2:0]
      - in
      - CMOS to vcc
@@ -81,7 +103,9 @@ Operating conditions
      - 25 uA plus or minus 5 %, with 1 MOhm and 2 pF beside it
    * - vtune source
      - loop filter of 5 kOhm and 20 pF
-   * - code inputs
+   * - supply vdd_d
+     - 1.08 to 1.32 V
+   * - code inputs and clk
      - CMOS levels with 100 ps edges through 200 Ohm
    * - load
      - the prescaler input above
@@ -115,6 +139,81 @@ which stays below oscillation at every corner (a loop gain of 0.73 to 0.90). The
 the phase noise of the figure below. The core currents and loop gains come from the operating
 points of the model bench, the supply currents from the supply bench, both on the extracted core in
 the .ci/run of 2026-12-24.
+
+Regulated mode
+--------------
+
+With reg high, the controller sets the bias code from the tank's swing. en low holds the code at 7
+with ready low, so the core starts on en at once, without the clock. After the two synchronising
+clock edges the comparator checks the detector's output against the alive floor at code 7. The
+controller then tries the window's second code, steps down after a pass and up after a fail,
+tries once more, and holds the least code that reached the target, or the window's top code when
+none did. ready rises with the hold. A change of en, reg, hi or band drops ready at once, and a
+change of hi or band while running starts a new search. A tank that never passes the alive floor
+keeps code 7 with ready low.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Target
+     - Window
+     - Differential peak swing, tt
+     - slow
+     - fast
+   * - alive floor
+     - code 7
+     - 120.3 mV
+     - 136.7 mV
+     - 125.0 mV
+   * - low
+     - 2 to 5
+     - 235.3 mV
+     - 264.9 mV
+     - 235.7 mV
+   * - high
+     - 4 to 7
+     - 327.6 mV
+     - 359.8 mV
+     - 319.7 mV
+
+The thresholds are the swing at the comparator's first passing decision on a slow ramp of the
+swing (detector bench, schematic). Each target lies below the swing that the window's top code
+gives at the weakest case (ss, 1.35 V, 85 C, iref -5 %, band 7): 255 mV at code 5 and 344 mV at
+code 7 in kicked runs of the fixed-mode view. At tt the low target holds code 4 and the high
+target code 5, against the fixed modes' codes 2 and 7, so the high target costs about two codes of
+phase noise at tt and saves about 0.8 mA. At slow both targets lie above that bound, so the weakest
+case holds the window's top code with ready high (signoff/pending).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Regulated figure
+     - tt
+     - slow
+     - fast
+     - ss, 1.35 V, 85 C, iref -5 %
+   * - en to ready, low target, band 7 (t_ready, 400 ns max)
+     - 218.4 ns
+     - 249.8 ns
+     - 218.4 ns
+     - 312.3 ns
+   * - code held, low target
+     - 4
+     - 4
+     - 4
+     - 5
+   * - code changes after ready
+     - 0
+     - 0
+     - 0
+     - 0
+
+reg_switch at tt starts kicked with en high, raises reg, then hi, then changes band: ready came
+286 to 298 ns after each change (t_reswitch, 400 ns max) with no code change after it, and the
+supply current was 2.81 mA holding the low target (code 4) and 3.22 mA holding the high target
+(code 5). The peak forward V_BC over a whole wake at ff, 1.65 V, -20 C, iref +5 % was 0.427 V in the
+regulated high target and 0.426 V in fixed high mode (0.5 V max). The controller's clock-to-code is
+0.50 to 0.54 ns in the routed netlist at typical, and the d_cosim model holds 0.5 ns.
 
 Results
 -------

@@ -233,6 +233,15 @@ Detector too slow for its budget
    because the 2f0 ripple and the kick-back (1.8 to 2.3 mVpp) made a 2 mV band catch the ripple
    rather than the settling. The detector takes 47 uA against 60.
 
+Targets above the weakest swing at slow
+   The detector bench at slow (ss, 1.35 V, -20 C) puts the low target at 265 mV and the high target
+   at 360 mV of swing, about 12 % above tt (235 and 328 mV) and above the 255 and 344 mV that the
+   windows' top codes give at the weakest case. Each threshold's drop is the replica current times
+   rppd, which is 10 % high at slow, and the detector's sinks sit at vdet = 0.18 V there, near the
+   edge of saturation. Twice the sink width moved the thresholds by 4 % only, in a ramp deck of the
+   detector alone. Not yet mended (signoff/pending); the weakest case then holds the window's top
+   code with ready high, as the controller intends for a weak tank.
+
 Operating point of the detector bench at slow
    At ss, 1.35 V, -20 C, ngspice found no operating point for the detector and comparator: gmin and
    source stepping both failed. The regulated decks and the detector bench set rshunt = 1 TOhm,

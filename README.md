@@ -111,6 +111,11 @@ against 0.3).
 | bias_dac | iref diode of 16 npn; an always-on unit of 6 npn beside binary bits of 4, 8 and 16 npn, each with 0.2 V of emitter degeneration; source-degenerated hv PMOS turnaround with band fingers of 1/16, 1/8 and 1/4; replica of 5 npn with 415 Ohm; 25 uA buffer branch; en gating |
 | cml_buf | 15 fF coupling caps, 20 kOhm base bias, npn13G2 pair (Nx 1), 0.5 mA tail of two Nx 10, 600 Ohm rppd loads |
 | ind_tank, ind_rid | lumped models: 2.0 nH, Q 10 at 2.44 GHz, centre tap; 5.0 nH, Q 5 at 4.88 GHz |
+| amp_det | two npn13G2 emitter followers (Nx 1) on cp and cn into 0.2 pF, a 0.4 V rppd level shift to vdet with 18.75 uA sinks, and a zero-swing replica whose rppd string gives the alive, low and high thresholds; bias from four units of the bias_dac diode |
+| amp_cmp | clocked comparator on vcc: one PMOS pair a threshold behind its own select switch into a resistively loaded preamplifier, a PMOS-input latch, and a NOR latch that holds dec through reset |
+| level_up, level_dn | vdd_d to vcc: thin-oxide input inverter on vdd_d and an hv cross-coupled pair with direct pull-ups; vcc to vdd_d: two hv inverters on vdd_d |
+| code_sel | hv NAND selector on vcc: the controller's code with reg high, the bias pins with reg low |
+| amp_ctrl | rtl/amp_ctrl.sv, the kit's 1.2 V stdcells: synchronisers for en, reg, hi and band, the alive check, the two-trial search and the hold, with the code stored inverted so that reset gives code 7 |
 
 The always-on unit sets the ratio of code 7 to code 2 at 2.42, so that V_BC at the fast-cold
 crossing with iref 5 % high and low-mode start-up at the slow-hot crossing with iref 5 % low both
@@ -154,17 +159,18 @@ carrier of 2.318 GHz at fast (signoff sim, extracted core), so band_low keeps 32
 ## Running it
 
 The project needs `signoff` (the sign-off command, which judges every row of the specification),
-ngspice 45, xschem, Magic, GNU make, Python 3, a Python with the klayout module in `$PYTHON_EXE`,
-and the IHP SG13G2 kit under `$PDK_ROOT`. The two commands below do all set-up (Python packages
-from requirements.txt, netlists from the xschem schematics, the core's GDS and extracted netlist)
-on a fresh machine.
+ngspice 45 with d_cosim, xschem, Magic, Icarus Verilog, Yosys, OpenROAD with the stock flow in
+`$FLOW_HOME`, GNU make, Python 3, a Python with the klayout module in `$PYTHON_EXE`, and the IHP
+SG13G2 kit under `$PDK_ROOT`. The two commands below do all set-up (Python packages from
+requirements.txt, netlists from the xschem schematics, the core's GDS and extracted netlist, and
+the controller's co-simulation model) on a fresh machine.
 
 | Command | What it does |
 |---|---|
 | `make osc` | the main job: the whole VCO into the prescaler input at the typical corner |
-| `make test` | the project's tests (bench measurement code, the phase-noise model, the core's extraction and rule scripts) |
+| `make test` | the project's tests (bench measurement code, the phase-noise model, the core's extraction and rule scripts, the logic and flow report readers, the noise tones) |
 
-`.ci/run` runs `make test`, builds the core with `make layout`, and then runs `signoff run` whole on
+`.ci/run` runs `make osc` and `make test` on the clean checkout, and then runs `signoff run` whole on
 every configuration in signoff/: vco.toml (the macro, kind models, with the extracted core) and
 vco_core.toml (the drawn core alone, kind analog, with DRC, LVS and core_band_high). Only a last
 line of `SIGNOFF PASS` is a sign-off. `SIGNOFF OPEN` means that every failing item is listed in
@@ -188,8 +194,10 @@ The plots need matplotlib, which requirements.txt installs.
 
 | Folder | Contents |
 |---|---|
-| cells/ | leaf schematics (xschem): vco_core and cml_buf are hand-written, bias_dac and tail_rid are written by cells/gen_sch.py |
-| spice/ | the top level (vco.spice) and the lumped inductor models (inductors.lib) |
+| cells/ | leaf schematics (xschem): vco_core and cml_buf are hand-written, bias_dac and tail_rid are written by cells/gen_sch.py, and the regulated-mode cells (amp_det, amp_cmp, level_up, level_dn, code_sel) by cells/gen_reg.py |
+| spice/ | the top level (vco.spice with its two views), the blocks and wiring (vco_blocks.spice), the controller's co-simulation wrapper (amp_ctrl.spice) and the lumped inductor models (inductors.lib) |
+| rtl/ | the controller (amp_ctrl.sv) and its co-simulation shell |
+| logic/, flow/ | the controller's self-checking bench and reset test, and the stock OpenROAD flow script |
 | layout/ | the core's Magic script, the PCell writer, the own extraction, the rule measurement and the picture script |
 | benches/ | ngspice decks, bench fixtures and the measurement scripts run after the decks |
 | model/ | the phase-noise model (equations.py), its block decks, the command bench `model` and the code sweep |
