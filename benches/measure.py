@@ -15,7 +15,7 @@ MIN_SWING_V = 0.01
 MAX_DRIFT = 0.025
 
 # a dead tank rings down from the kick to below 1 mVpp by 8 ns, and the weakest
-# live point (low mode) swings about 0.3 Vpp from 8 to 19 ns
+# live point (low mode) swings about 0.3 Vpp from 8 to 14 ns
 BAND_SWING_FLOOR_VPP = 0.1
 
 

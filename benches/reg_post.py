@@ -6,7 +6,8 @@ from measure import MeasureError, enable_time, read_columns, run_dir
 from regulated import changes_between, code_at, crossings, decode, held_values, mean_current, response
 
 WAKE = ["vdiff", "en", "ready", "code0", "code1", "code2", "vcc", "vdd_d"]
-SWITCH = ["vdiff", "reg", "hi", "band0", "ready", "code0", "code1", "code2", "vcc", "vdd_d", "ivcc"]
+SWITCH = ["vdiff", "reg", "hi", "ready", "code0", "code1", "code2", "vcc", "vdd_d", "ivcc"]
+BAND = ["vdiff", "en", "band0", "ready", "code0", "code1", "code2", "vcc", "vdd_d", "ivcc"]
 IDD_WINDOW_S = 20e-9
 
 
@@ -29,57 +30,68 @@ def wake(folder):
     print(f"swing_final_v = {result['final']:.4f}")
 
 
-def events(columns):
-    """Times of the reg rise, the hi change and the band change, in order."""
+def events(columns, expected):
+    """Times of the one edge on each (name, supply) of expected, checked to come in that order."""
     time = columns["time"]
     found = []
-    for name, supply in (("reg", "vdd_d"), ("hi", "vdd_d"), ("band0", "vcc")):
+    for name, supply in expected:
         level = 0.5 * float(np.median(columns[supply]))
         edges = crossings(time, columns[name], level) + crossings(time, columns[name], level, rising=False)
         if len(edges) != 1:
             raise MeasureError(f"{len(edges)} edges on {name}, one expected")
         found.append((edges[0], name))
     found.sort()
-    if [name for _, name in found] != ["reg", "hi", "band0"]:
-        raise MeasureError("the changes come in another order than reg, hi, band")
+    if [name for _, name in found] != [name for name, _ in expected]:
+        raise MeasureError(f"the changes come in another order than {', '.join(name for name, _ in expected)}")
     return found
 
 
-def switch(folder):
-    columns = read_columns(folder / "reg_switch.dat", SWITCH)
+def windows(columns, expected):
+    """Response, later code changes, held code and supply current after each change, to the next one."""
     time = columns["time"]
     level = 0.5 * float(np.median(columns["vdd_d"]))
     held = codes(columns)
-    changes = events(columns)
+    changes = events(columns, expected)
     stops = [t for t, _ in changes[1:]] + [time[-1]]
-
-    worst, total = 0.0, 0
-    figures = {}
+    found = {}
     for (t_event, name), t_stop in zip(changes, stops):
         result = response(time, columns["vdiff"], columns["ready"], level, t_event, t_stop)
         count = changes_between(held, result["ready_at"], t_stop)
         code = code_at(held, t_stop)
         idd = -1e3 * mean_current(time, columns["ivcc"], t_stop - IDD_WINDOW_S, t_stop)
-        print(f"switch {name} at {t_event * 1e9:.1f} ns: ready {result['t_ready'] * 1e9:.2f} ns "
+        print(f"{name} at {t_event * 1e9:.1f} ns: ready {result['t_ready'] * 1e9:.2f} ns "
               f"settle {result['t_settle'] * 1e9:.2f} ns code {code} final {result['final']:.4f} V "
               f"idd {idd:.3f} mA changes {count}")
-        worst = max(worst, result["t_response"])
-        total += count
-        figures[name] = (code, idd)
+        found[name] = {"t": result["t_response"], "changes": count, "code": code, "idd": idd}
+    return found
 
-    print(f"t_reswitch_ns = {worst * 1e9:.3f}")
-    print(f"changes_after_ready = {total}")
-    print(f"code_low = {figures['reg'][0]}")
-    print(f"code_high = {figures['hi'][0]}")
-    print(f"idd_reg_low_ma = {figures['reg'][1]:.4f}")
-    print(f"idd_reg_high_ma = {figures['hi'][1]:.4f}")
+
+def switch(folder):
+    """reg raised at the low target, then hi from 0 to 1."""
+    found = windows(read_columns(folder / "reg_switch.dat", SWITCH), [("reg", "vdd_d"), ("hi", "vdd_d")])
+    print(f"t_reswitch_ns = {max(window['t'] for window in found.values()) * 1e9:.3f}")
+    print(f"changes_after_ready = {sum(window['changes'] for window in found.values())}")
+    print(f"code_low = {found['reg']['code']}")
+    print(f"code_high = {found['hi']['code']}")
+    print(f"idd_reg_low_ma = {found['reg']['idd']:.4f}")
+    print(f"idd_reg_high_ma = {found['hi']['idd']:.4f}")
+
+
+def band(folder):
+    """A wake in the high target, then one band change."""
+    found = windows(read_columns(folder / "reg_band.dat", BAND), [("en", "vcc"), ("band0", "vcc")])
+    print(f"t_wake_high_ns = {found['en']['t'] * 1e9:.3f}")
+    print(f"t_reswitch_ns = {found['band0']['t'] * 1e9:.3f}")
+    print(f"changes_after_ready = {sum(window['changes'] for window in found.values())}")
+    print(f"code_band7 = {found['en']['code']}")
+    print(f"code_band6 = {found['band0']['code']}")
 
 
 def main():
-    if len(sys.argv) != 2 or sys.argv[1] not in ("wake", "switch"):
-        raise MeasureError("usage: reg_post.py wake|switch")
-    folder = run_dir()
-    wake(folder) if sys.argv[1] == "wake" else switch(folder)
+    modes = {"wake": wake, "switch": switch, "band": band}
+    if len(sys.argv) != 2 or sys.argv[1] not in modes:
+        raise MeasureError("usage: reg_post.py wake|switch|band")
+    modes[sys.argv[1]](run_dir())
 
 
 if __name__ == "__main__":

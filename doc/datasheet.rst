@@ -208,10 +208,12 @@ case holds the window's top code with ready high (signoff/pending).
      - 0
      - 0
 
-reg_switch at tt starts kicked with en high, raises reg, then hi, then changes band: ready came
-286 to 298 ns after each change (t_reswitch, 400 ns max) with no code change after it, and the
-supply current was 2.81 mA holding the low target (code 4) and 3.22 mA holding the high target
-(code 5). The peak forward V_BC over a whole wake at ff, 1.65 V, -20 C, iref +5 % was 0.427 V in the
+reg_switch at tt starts kicked with en high, raises reg at the low target at 200 ns and raises hi
+at 625 ns; beside it, reg_band wakes kicked in the high target and changes band 7 to 6 at 427 ns.
+Ready came 211 ns after reg, 286 ns after hi and 296 ns after the band change (t_reswitch and
+t_reswitch_band, 400 ns max), with no code change after it, and the supply current was 2.81 mA
+holding the low target (code 4) and 3.22 mA holding the high target (code 5) (signoff sim at tt,
+extracted core). The peak forward V_BC over a whole wake at ff, 1.65 V, -20 C, iref +5 % was 0.427 V in the
 regulated high target and 0.426 V in fixed high mode (0.5 V max). The controller's clock-to-code is
 0.50 to 0.54 ns in the routed netlist at typical, and the d_cosim model holds 0.5 ns.
 

@@ -92,7 +92,8 @@ finding, the fix taken into the design, and the bench or test that covers it.
        noise term at each tuning point; tests/test_model_kit.py, which checks the r_B that the model
        uses against the base-resistance contributions of .noise on a kit device at -20, 27 and 85 C;
        tests/test_model.py for each noise term against a known answer; the fault dac_unit_on_bit0,
-       which pn_low catches.
+       which pn_low caught while it was the fault's row, and which function_typ catches now, in a
+       shorter run (low mode's drive falls to 155 mVpp at tt).
    * - DR9
      - The CI time budget left out the mismatch runs and the fault reruns, and a whole-VCO transient
        from en is too costly for the band bench.
@@ -149,7 +150,7 @@ finding, the fix taken into the design, and the bench or test that covers it.
      - The band bench timed zero crossings without checking the swing, so a ring-down of 0.18 mVpp
        read as a 2.652 GHz carrier.
      - moderate
-     - Every band point prints its differential peak-to-peak swing from 8 to 19 ns, and
+     - Every band point prints its differential peak-to-peak swing from 8 to 14 ns, and
        benches/band_post.py fails the run when any point swings below 0.1 Vpp.
      - band bench at every corner; tests of the post script with a decaying point in either mode,
        a point at the floor, and a dead point that stops the post script.
@@ -234,10 +235,12 @@ finding, the fix taken into the design, and the bench or test that covers it.
    * - DR23
      - No bench measured the wake's peak V_BC, and one long regulated bench would not fit CI.
      - moderate
-     - Two short regulated benches (reg_wake, reg_switch) and two wake benches at the fast-cold
-       crossing with iref +5 %: wake_fixed in fixed high mode on the fixed-mode view, and wake_stress
-       in the regulated high target on the whole macro with the controller's RTL.
-     - rows vbc_wake and vbc_wake_fixed; t_ready, wake_changes, t_reswitch and switch_changes.
+     - Three short regulated benches (reg_wake; reg_switch and reg_band, which run side by side)
+       and two wake benches at the fast-cold crossing with iref +5 %: wake_fixed in fixed high mode
+       on the fixed-mode view, and wake_stress in the regulated high target on the whole macro with
+       the controller's RTL.
+     - rows vbc_wake and vbc_wake_fixed; t_ready, wake_changes, t_reswitch, t_reswitch_band,
+       switch_changes and band_switch_changes.
    * - DR24
      - The detector's load on the tank had no budget.
      - moderate

@@ -164,24 +164,20 @@ def test_wake_post_missing_file_fails(tmp_path):
     assert run_post(tmp_path, "wake").returncode != 0
 
 
-def switch_file(path, hi_ready, band_ready):
-    time = grid(900e-9)
-    v_diff = swing(time, [(0, 0.5), (150e-9, 0.3), (300e-9, 0.5), (380e-9, 0.45), (600e-9, 0.5),
-                          (650e-9, 0.42)], tau=2e-9)
+def switch_file(path, reg_ready, hi_ready):
+    time = grid(600e-9)
+    v_diff = swing(time, [(0, 0.5), (150e-9, 0.3), (300e-9, 0.5), (380e-9, 0.45)], tau=2e-9)
     reg = step(time, 100e-9, 0, VDD_D)
     hi = step(time, 300e-9, 0, VDD_D)
-    band0 = VCC - step(time, 600e-9, 0, VCC)
-    ready = (step(time, 200e-9) - step(time, 300e-9) + step(time, 300e-9 + hi_ready)
-             - step(time, 600e-9) + step(time, 600e-9 + band_ready)) * VDD_D
-    bits = code_bits(time, [(0, 7), (150e-9, 2), (300e-9, 7), (380e-9, 5), (600e-9, 7), (650e-9, 6)])
-    current = -(2e-3 + 0.5e-3 * step(time, 300e-9) - 0.2e-3 * step(time, 600e-9))
-    write(path, [time, v_diff, reg, hi, band0, ready, *bits, np.full_like(time, VCC), np.full_like(time, VDD_D),
-                 current])
+    ready = (step(time, 100e-9 + reg_ready) - step(time, 300e-9) + step(time, 300e-9 + hi_ready)) * VDD_D
+    bits = code_bits(time, [(0, 7), (150e-9, 2), (300e-9, 7), (380e-9, 5)])
+    current = -(2e-3 + 0.5e-3 * step(time, 300e-9))
+    write(path, [time, v_diff, reg, hi, ready, *bits, np.full_like(time, VCC), np.full_like(time, VDD_D), current])
 
 
-@pytest.mark.parametrize("hi_ready, band_ready, worst", [(150e-9, 90e-9, 150.0), (90e-9, 160e-9, 160.0)])
-def test_switch_post_reports_the_slower_change(tmp_path, hi_ready, band_ready, worst):
-    switch_file(tmp_path / "reg_switch.dat", hi_ready, band_ready)
+@pytest.mark.parametrize("reg_ready, hi_ready, worst", [(150e-9, 90e-9, 150.0), (90e-9, 160e-9, 160.0)])
+def test_switch_post_reports_the_slower_change(tmp_path, reg_ready, hi_ready, worst):
+    switch_file(tmp_path / "reg_switch.dat", reg_ready, hi_ready)
     result = run_post(tmp_path, "switch")
     assert result.returncode == 0, result.stderr
     found = figures(result.stdout)
@@ -202,3 +198,50 @@ def test_switch_post_needs_every_change(tmp_path):
     result = run_post(tmp_path, "switch")
     assert result.returncode != 0
     assert "0 edges on hi" in result.stderr
+
+
+def band_file(path, wake_ready, band_ready, late_change=None):
+    time = grid(600e-9)
+    v_diff = swing(time, [(5e-9, 0.6), (60e-9, 0.45), (300e-9, 0.5), (360e-9, 0.42)], tau=2e-9)
+    en = step(time, 5e-9, 0, VCC)
+    band0 = VCC - step(time, 300e-9, 0, VCC)
+    ready = (step(time, 5e-9 + wake_ready) - step(time, 300e-9) + step(time, 300e-9 + band_ready)) * VDD_D
+    codes = [(0, 7), (60e-9, 5), (300e-9, 7), (360e-9, 6)]
+    if late_change is not None:
+        codes.append((late_change, 5))
+    bits = code_bits(time, codes)
+    write(path, [time, v_diff, en, band0, ready, *bits, np.full_like(time, VCC), np.full_like(time, VDD_D),
+                 np.full_like(time, -3e-3)])
+
+
+@pytest.mark.parametrize("wake_ready, band_ready", [(200e-9, 120e-9), (120e-9, 200e-9)])
+def test_band_post_times_the_band_change_alone(tmp_path, wake_ready, band_ready):
+    band_file(tmp_path / "reg_band.dat", wake_ready, band_ready)
+    result = run_post(tmp_path, "band")
+    assert result.returncode == 0, result.stderr
+    found = figures(result.stdout)
+    assert found["t_wake_high_ns"] == pytest.approx(wake_ready * 1e9, abs=0.5)
+    assert found["t_reswitch_ns"] == pytest.approx(band_ready * 1e9, abs=0.5)
+    assert found["changes_after_ready"] == 0
+    assert (found["code_band7"], found["code_band6"]) == (5, 6)
+
+
+def test_band_post_counts_changes_in_both_windows(tmp_path):
+    band_file(tmp_path / "reg_band.dat", 160e-9, 100e-9, late_change=500e-9)
+    found = figures(run_post(tmp_path, "band").stdout)
+    assert found["changes_after_ready"] == 1
+    assert found["code_band6"] == 5
+
+
+def test_band_post_wrong_order_fails(tmp_path):
+    band_file(tmp_path / "reg_band.dat", 100e-9, 100e-9)
+    fields = [line.split() for line in (tmp_path / "reg_band.dat").read_text().splitlines()]
+    for row in fields:
+        row[5] = f"{VCC * (float(row[0]) >= 2e-9):.3f}"
+    (tmp_path / "reg_band.dat").write_text("\n".join(" ".join(row) for row in fields) + "\n")
+    result = run_post(tmp_path, "band")
+    assert result.returncode != 0
+
+
+def test_post_unknown_mode_fails(tmp_path):
+    assert run_post(tmp_path, "stress").returncode != 0
