@@ -14,8 +14,8 @@ MIN_ENABLE_V = 0.1
 MIN_SWING_V = 0.01
 MAX_DRIFT = 0.025
 
-# a dead tank rings down from the kick to below 1 mVpp by 8 ns, and the weakest
-# live point (low mode) swings about 0.3 Vpp from 8 to 14 ns
+# a dead tank rings down from the kick to a few mVpp by 4 ns, and the weakest
+# live point (low mode) swings about 0.3 Vpp from 4 to 8.5 ns
 BAND_SWING_FLOOR_VPP = 0.1
 
 

@@ -21,12 +21,12 @@ foreach code 7 2
   end
 
   save v(outp) v(outn) v(cp) v(cn)
-  tran 5p 40n 0 5p
+  tran 5p 30n 0 5p
   let vd = v(outp) - v(outn)
-  meas tran dmax max vd from=30n to=40n
-  meas tran dmin min vd from=30n to=40n
-  meas tran t1 when v(cp)=v(cn) rise=1 td=30n
-  meas tran t2 when v(cp)=v(cn) rise=11 td=30n
+  meas tran dmax max vd from=20n to=30n
+  meas tran dmin min vd from=20n to=30n
+  meas tran t1 when v(cp)=v(cn) rise=1 td=20n
+  meas tran t2 when v(cp)=v(cn) rise=11 td=20n
   let mvpp = (dmax - dmin)*1e3
   let fghz = 10/(t2 - t1)/1e9
   echo "mode code $code drive $&mvpp mVpp carrier $&fghz GHz"

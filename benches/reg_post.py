@@ -6,7 +6,7 @@ from measure import MeasureError, enable_time, read_columns, run_dir
 from regulated import changes_between, code_at, crossings, decode, held_values, mean_current, response
 
 WAKE = ["vdiff", "en", "ready", "code0", "code1", "code2", "vcc", "vdd_d"]
-SWITCH = ["vdiff", "reg", "hi", "ready", "code0", "code1", "code2", "vcc", "vdd_d", "ivcc"]
+SWITCH = ["vdiff", "en", "hi", "ready", "code0", "code1", "code2", "vcc", "vdd_d", "ivcc"]
 BAND = ["vdiff", "en", "band0", "ready", "code0", "code1", "code2", "vcc", "vdd_d", "ivcc"]
 IDD_WINDOW_S = 20e-9
 
@@ -67,13 +67,14 @@ def windows(columns, expected):
 
 
 def switch(folder):
-    """reg raised at the low target, then hi from 0 to 1."""
-    found = windows(read_columns(folder / "reg_switch.dat", SWITCH), [("reg", "vdd_d"), ("hi", "vdd_d")])
-    print(f"t_reswitch_ns = {max(window['t'] for window in found.values()) * 1e9:.3f}")
+    """A wake in the low target, then hi from 0 to 1."""
+    found = windows(read_columns(folder / "reg_switch.dat", SWITCH), [("en", "vcc"), ("hi", "vdd_d")])
+    print(f"t_wake_low_ns = {found['en']['t'] * 1e9:.3f}")
+    print(f"t_reswitch_ns = {found['hi']['t'] * 1e9:.3f}")
     print(f"changes_after_ready = {sum(window['changes'] for window in found.values())}")
-    print(f"code_low = {found['reg']['code']}")
+    print(f"code_low = {found['en']['code']}")
     print(f"code_high = {found['hi']['code']}")
-    print(f"idd_reg_low_ma = {found['reg']['idd']:.4f}")
+    print(f"idd_reg_low_ma = {found['en']['idd']:.4f}")
     print(f"idd_reg_high_ma = {found['hi']['idd']:.4f}")
 
 

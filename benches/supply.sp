@@ -21,8 +21,8 @@ foreach code 7 2
   end
 
   save i(vvcc)
-  tran 5p 40n 0 5p
-  meas tran iavg avg i(vvcc) from=20n to=40n
+  tran 5p 30n 0 5p
+  meas tran iavg avg i(vvcc) from=20n to=30n
   let idd = -iavg*1e3
   if $code = 7
     echo "idd_high_ma = $&idd"

@@ -208,12 +208,11 @@ case holds the window's top code with ready high (signoff/pending).
      - 0
      - 0
 
-reg_switch at tt starts kicked with en high, raises reg at the low target at 200 ns and raises hi
-at 625 ns; beside it, reg_band wakes kicked in the high target and changes band 7 to 6 at 427 ns.
-Ready came 211 ns after reg, 286 ns after hi and 296 ns after the band change (t_reswitch and
-t_reswitch_band, 400 ns max), with no code change after it, and the supply current was 2.81 mA
-holding the low target (code 4) and 3.22 mA holding the high target (code 5) (signoff sim at tt,
-extracted core). The peak forward V_BC over a whole wake at ff, 1.65 V, -20 C, iref +5 % was 0.427 V in the
+reg_switch at tt wakes kicked from the enable edge in the low target and raises hi at 342 ns, and
+reg_band wakes kicked in the high target and changes band 7 to 6 at 342 ns. Ready came RESW ns
+after the hi change and RESB ns after the band change (t_reswitch and t_reswitch_band, 400 ns max),
+with no code change after it, and the supply current was IDDL mA holding the low target (code CL)
+and IDDH mA holding the high target (code CH) (signoff sim at tt, extracted core). The peak forward V_BC over a whole wake at ff, 1.65 V, -20 C, iref +5 % was 0.427 V in the
 regulated high target and 0.426 V in fixed high mode (0.5 V max). The controller's clock-to-code is
 0.50 to 0.54 ns in the routed netlist at typical, and the d_cosim model holds 0.5 ns.
 
@@ -385,7 +384,11 @@ tail after RID in place of that section's equation 21, as F_tail = (4/9) R_p S_t
 share of the tail's noise near 2f0 that the switching pair turns into phase noise. The swing A is found from
 the tanh describing function of the pair, with emitter and base resistance and high injection as
 series degeneration, and L = F k T R_p / A^2 (f0 / (Q df))^2. The FM term of the varactor gates is
-K_g^2 (S_p + S_n) / (2 df^2), where K_g is half the local tuning slope. The model has no flicker
+K_g^2 (S_p + S_n) / (2 df^2), where K_g is half the local tuning slope. The pushing term of the
+bias path is K_I^2 S_I / (2 df^2), with S_I from .noise of the bias path into the tail collector at
+the offset, and K_I from a kicked transient of the whole macro whose tail current steps from 5 %
+below to 5 % above its value at 20 ns, the carrier being timed from 8 to 20 ns and from 28 to 40 ns.
+The model has no flicker
 term. It is evaluated at band 0 and vtune 1.1 V, band 4 and 0.65 V, and band 7 and 0.2 V, and the
 worst of the three is reported.
 
@@ -436,7 +439,7 @@ worst of the three is reported.
 
 The model's swing is held to the transistors at band 4 and vtune 0.65 V at each code. Each
 transient of the whole macro starts from its DC point with a current kick near the predicted swing
-and runs 200 ns. A run whose envelope still moves by more than 1 % over its last 20 ns fails the
+and runs 60 ns. A run whose envelope still moves by more than 1 % over its last 20 ns fails the
 bench, and a code whose envelope decays counts as zero swing, which agrees only where the model's
 loop gain is below 1.
 

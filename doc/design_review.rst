@@ -56,7 +56,7 @@ finding, the fix taken into the design, and the bench or test that covers it.
      - serious
      - Comparison at band 4, vtune 0.65 V; tanh describing function with r_e, r_b, the device's own
        g_m and the measured tap ratio (Cpi included); a decaying code agrees only where the model's k
-       is below 1; 200 ns runs from a kick near the predicted swing, and a run whose envelope moves by
+       is below 1; 60 ns runs from a kick near the predicted swing, and a run whose envelope moves by
        more than 1 % over its last 20 ns fails. The always-on unit of DR11 had put code 0 at k 1.005
        at the slow corner; it was cut from 7 to 6 npn, which puts code 0 at k 0.90 at slow and code 1
        at 1.16 at fast.
@@ -99,8 +99,9 @@ finding, the fix taken into the design, and the bench or test that covers it.
        from en is too costly for the band bench.
      - moderate
      - Only the startup bench starts from en; the others start from the DC point with a current kick
-       across the tank. Mismatch runs at one stress point.
-     - The CI log prints the wall and CPU time of the signoff run.
+       across the tank. Mismatch runs at one stress point. Each fault is aimed at a short run: the
+       band-weight fault at tank_overlap (AC runs), the DAC fault at function_typ (tt alone).
+     - The CI log prints the wall and CPU time of each signoff run.
    * - SR1
      - Band tracking puts the largest swing in band 7 (code 7 is 3.45 mA there against 2.4 mA in band
        0), so a stress bench that runs band 0 alone can pass while band 7 exceeds 0.5 V. Start-up in
@@ -150,7 +151,7 @@ finding, the fix taken into the design, and the bench or test that covers it.
      - The band bench timed zero crossings without checking the swing, so a ring-down of 0.18 mVpp
        read as a 2.652 GHz carrier.
      - moderate
-     - Every band point prints its differential peak-to-peak swing from 8 to 14 ns, and
+     - Every band point prints its differential peak-to-peak swing from 4 to 8.5 ns, and
        benches/band_post.py fails the run when any point swings below 0.1 Vpp.
      - band bench at every corner; tests of the post script with a decaying point in either mode,
        a point at the floor, and a dead point that stops the post script.

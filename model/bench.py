@@ -22,11 +22,11 @@ HALVES = ("q1a", "q1b", "q2a", "q2b")
 KICK_WIDTH = 40e-12
 KICK_FLOOR = 0.03
 
-# tail current stepped by -+5 % at 30 ns; the carrier settles within 5 ns of a kick or a step
+# tail current stepped by -+5 % at 20 ns; the carrier settles within 5 ns of a kick or a step
 PUSH_SHARE = 0.05
-PUSH_STEP_S = 30e-9
-PUSH_STOP_S = 60e-9
-PUSH_WINDOWS = ((8e-9, 30e-9), (38e-9, 60e-9))
+PUSH_STEP_S = 20e-9
+PUSH_STOP_S = 40e-9
+PUSH_WINDOWS = ((8e-9, 20e-9), (28e-9, 40e-9))
 PUSH_SETTLE = 0.05
 PUSH_FLOOR = 1e-5
 
@@ -34,8 +34,9 @@ PUSH_FLOOR = 1e-5
 EMITTER_TOLERANCE_V = 0.2
 
 
+# one run at a time under signoff, which already runs a worker a corner
 def jobs():
-    return max(1, int(os.environ.get("MODEL_JOBS", "2")))
+    return max(1, int(os.environ.get("MODEL_JOBS", "1")))
 
 
 def parallel(function, items):

@@ -164,28 +164,39 @@ def test_wake_post_missing_file_fails(tmp_path):
     assert run_post(tmp_path, "wake").returncode != 0
 
 
-def switch_file(path, reg_ready, hi_ready):
+def switch_file(path, wake_ready, hi_ready, late_change=None):
     time = grid(600e-9)
-    v_diff = swing(time, [(0, 0.5), (150e-9, 0.3), (300e-9, 0.5), (380e-9, 0.45)], tau=2e-9)
-    reg = step(time, 100e-9, 0, VDD_D)
+    v_diff = swing(time, [(5e-9, 0.5), (60e-9, 0.3), (300e-9, 0.5), (380e-9, 0.45)], tau=2e-9)
+    en = step(time, 5e-9, 0, VCC)
     hi = step(time, 300e-9, 0, VDD_D)
-    ready = (step(time, 100e-9 + reg_ready) - step(time, 300e-9) + step(time, 300e-9 + hi_ready)) * VDD_D
-    bits = code_bits(time, [(0, 7), (150e-9, 2), (300e-9, 7), (380e-9, 5)])
+    ready = (step(time, 5e-9 + wake_ready) - step(time, 300e-9) + step(time, 300e-9 + hi_ready)) * VDD_D
+    codes = [(0, 7), (60e-9, 2), (300e-9, 7), (380e-9, 5)]
+    if late_change is not None:
+        codes.append((late_change, 4))
+    bits = code_bits(time, codes)
     current = -(2e-3 + 0.5e-3 * step(time, 300e-9))
-    write(path, [time, v_diff, reg, hi, ready, *bits, np.full_like(time, VCC), np.full_like(time, VDD_D), current])
+    write(path, [time, v_diff, en, hi, ready, *bits, np.full_like(time, VCC), np.full_like(time, VDD_D), current])
 
 
-@pytest.mark.parametrize("reg_ready, hi_ready, worst", [(150e-9, 90e-9, 150.0), (90e-9, 160e-9, 160.0)])
-def test_switch_post_reports_the_slower_change(tmp_path, reg_ready, hi_ready, worst):
-    switch_file(tmp_path / "reg_switch.dat", reg_ready, hi_ready)
+@pytest.mark.parametrize("wake_ready, hi_ready", [(150e-9, 90e-9), (90e-9, 160e-9)])
+def test_switch_post_times_the_hi_change(tmp_path, wake_ready, hi_ready):
+    switch_file(tmp_path / "reg_switch.dat", wake_ready, hi_ready)
     result = run_post(tmp_path, "switch")
     assert result.returncode == 0, result.stderr
     found = figures(result.stdout)
-    assert found["t_reswitch_ns"] == pytest.approx(worst, abs=0.5)
+    assert found["t_wake_low_ns"] == pytest.approx(wake_ready * 1e9, abs=0.5)
+    assert found["t_reswitch_ns"] == pytest.approx(hi_ready * 1e9, abs=0.5)
     assert found["changes_after_ready"] == 0
     assert (found["code_low"], found["code_high"]) == (2, 5)
     assert found["idd_reg_low_ma"] == pytest.approx(2.0)
     assert found["idd_reg_high_ma"] == pytest.approx(2.5)
+
+
+def test_switch_post_counts_a_late_change(tmp_path):
+    switch_file(tmp_path / "reg_switch.dat", 100e-9, 100e-9, late_change=500e-9)
+    found = figures(run_post(tmp_path, "switch").stdout)
+    assert found["changes_after_ready"] == 1
+    assert found["code_high"] == 4
 
 
 def test_switch_post_needs_every_change(tmp_path):
