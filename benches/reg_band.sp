@@ -5,8 +5,8 @@
 .include reg_pins.spice
 .include fixtures.spice
 
-* the change comes 340 ns after en, over 50 ns after the wake's ready at tt, and leaves 425 ns,
-* enough to measure a response up to 400 ns with 20 ns held after it
+* the change comes 340 ns after en, over 50 ns after the wake's ready at tt, and leaves 380 ns,
+* enough to measure a response up to 360 ns with 20 ns held after it
 .param band=7 code=7 vt=0.2 regulated=1 high_target=1 clocked=1 cosim=1
 .param band_step=-1 band_step_time=342n
 ven en_drive 0 pulse(0 {vdd} 2n 100p 100p 1 2)
@@ -22,7 +22,7 @@ foreach n 1 2 3 4 5 6
 end
 save v(cp) v(cn) v(en) v(band0) v(ready) v(xvco.code0) v(xvco.code1) v(xvco.code2)
 + v(vcc) v(vdd_d) i(vvcc)
-tran 20p 767n 0 20p
+tran 20p 722n 0 20p
 let vdiff = v(cp) - v(cn)
 wrdata reg_band.dat vdiff v(en) v(band0) v(ready) v(xvco.code0) v(xvco.code1) v(xvco.code2)
 + v(vcc) v(vdd_d) i(vvcc)

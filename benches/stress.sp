@@ -24,21 +24,21 @@ foreach band 0 7
   end
 
   save v(cp) v(cn) v(xvco.e) v(xvco.xcore.base1) v(xvco.xcore.base2) v(xvco.xtail.te)
-  tran 5p 20n 0 5p
+  tran 5p 16n 0 5p
   let vce_p = v(cp) - v(xvco.e)
   let vce_n = v(cn) - v(xvco.e)
   let vbc_p = v(xvco.xcore.base1) - v(cp)
   let vbc_n = v(xvco.xcore.base2) - v(cn)
-  meas tran vce1 max vce_p from=10n to=20n
-  meas tran vce2 max vce_n from=10n to=20n
-  meas tran vbc1 max vbc_p from=10n to=20n
-  meas tran vbc2 max vbc_n from=10n to=20n
+  meas tran vce1 max vce_p from=10n to=16n
+  meas tran vce2 max vce_n from=10n to=16n
+  meas tran vbc1 max vbc_p from=10n to=16n
+  meas tran vbc2 max vbc_n from=10n to=16n
   let vce = max(vce1, vce2)
   let vbc = max(vbc1, vbc2)
 
   * tail headroom, including the 2f0 dip of the common emitter
   let vce_tail = v(xvco.e) - v(xvco.xtail.te)
-  meas tran tail_vce min vce_tail from=10n to=20n
+  meas tran tail_vce min vce_tail from=10n to=16n
   echo "peak band $band vce $&vce V vbc $&vbc V least tail vce $&tail_vce V"
   if tail_vce < $tail_least
     set tail_least = $&tail_vce

@@ -439,7 +439,7 @@ worst of the three is reported.
 
 The model's swing is held to the transistors at band 4 and vtune 0.65 V at each code. Each
 transient of the whole macro starts from its DC point with a current kick near the predicted swing
-and runs 60 ns. A run whose envelope still moves by more than 1 % over its last 20 ns fails the
+and runs 50 ns. A run whose envelope still moves by more than 1 % over its last 20 ns fails the
 bench, and a code whose envelope decays counts as zero swing, which agrees only where the model's
 loop gain is below 1.
 

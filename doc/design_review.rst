@@ -56,7 +56,7 @@ finding, the fix taken into the design, and the bench or test that covers it.
      - serious
      - Comparison at band 4, vtune 0.65 V; tanh describing function with r_e, r_b, the device's own
        g_m and the measured tap ratio (Cpi included); a decaying code agrees only where the model's k
-       is below 1; 60 ns runs from a kick near the predicted swing, and a run whose envelope moves by
+       is below 1; 50 ns runs from a kick near the predicted swing, and a run whose envelope moves by
        more than 1 % over its last 20 ns fails. The always-on unit of DR11 had put code 0 at k 1.005
        at the slow corner; it was cut from 7 to 6 npn, which puts code 0 at k 0.90 at slow and code 1
        at 1.16 at fast.

@@ -268,25 +268,38 @@ CI time with the regulated benches
    The first whole .ci/run with the regulated mode was stopped after 39 minutes, still inside
    ``signoff run signoff/vco.toml``. signoff starts the benches of the locked rows first, so the
    regulated runs, the longest of all (reg_switch over 15 CPU-minutes, reg_wake over 8 at each
-   corner under load), started after 24 minutes. The switch bench is now two decks that run side
-   by side: reg_switch (reg, then hi) and reg_band (a wake in the high target, then the band
-   change). The DAC fault is aimed at function_typ, where the prescaler drive of low mode falls to
-   155 mVpp at tt in a 73 s run, in place of pn_low, which reran the model bench at every corner.
-   The band-weight fault reran the band bench at every corner after the main run, about 10
-   minutes on the two cores that signoff gives each fault. It is aimed at tank_overlap, a new row
-   from AC runs of the whole macro with the core off (about a minute a corner), where the swapped
-   weights give -19 MHz at tt against 32 MHz drawn as intended.
-   The steady-state benches were cut to what their settling needs, each against the longer run:
-   the band bench times its carrier over 8 periods from 4 ns (at slow every band edge within
-   0.7 MHz and the overlap within 0.1 MHz of the run from 8 to 14 ns), stress measures from 10 to
-   20 ns (the V_BC peaks at slow, band 0, and at the fast-cold crossing, band 7, lie within 1 mV
-   above those of the 35 to 50 ns window), osc and supply from 20 to 30 ns (the low-mode drive at
-   slow is settled by 5 ns), and wake_stress ends 80 ns after its ready. The start-up runs end at
-   290 ns and the regulated wakes at 415 ns, which still measure a response of 250 and 390 ns. The
-   switch benches change hi or band 340 ns after en, 120 and 56 ns after the wake's ready at tt. The model's swing runs last 60 ns: cut at 50 ns, the runs of every code at
-   every corner give the swing of the 100 ns runs to 0.1 mV, and of the 200 ns runs at tt and fast. Its pushing runs step the tail at 20 ns
-   and stop at 40 ns, and 12 ns windows gave K_I within 1.5 % of the 22 ns windows. The model bench
-   now runs one simulation at a time, since signoff already runs a worker a corner.
+   corner under load), started after 24 minutes. A whole run of vco.toml alone then took 46
+   minutes and 251 CPU-minutes, 15 of them for the faults.
+
+   The switch bench is now two decks that run side by side, as the architecture describes it:
+   reg_switch (a kicked wake in the low target, then hi from 0 to 1) and reg_band (a kicked wake in
+   the high target, then the band change). The DAC fault is aimed at function_typ, where the
+   prescaler drive of low mode falls to 155 mVpp at tt in a 73 s run, in place of pn_low, which
+   reran the model bench at every corner. The band-weight fault reran the band bench at every
+   corner after the main run, about 10 minutes on the two cores that signoff gives each fault. It
+   is aimed at tank_overlap, a new row from AC runs of the whole macro with the core off (about a
+   minute a corner), where the swapped weights give -19 MHz at tt against 32 MHz as drawn.
+
+   The steady-state benches were cut to what their settling needs, each against the longer run.
+   The band bench times its carrier over 8 periods from 4 ns (at slow every band edge within
+   0.7 MHz and the overlap within 0.1 MHz of the run from 8 to 14 ns). Stress measures from 10 to
+   16 ns (the V_BC peaks at slow, band 0, and at the fast-cold crossing, band 7, lie within 1 mV
+   above those of the 35 to 50 ns window), and osc and supply from 20 to 30 ns (the low-mode drive
+   at slow is settled by 5 ns). The model's swing runs last 50 ns: cut at 45 ns, the runs of every
+   code at every corner give the swing of the 100 ns runs to 0.1 mV, and of the 200 ns runs at tt
+   and fast, while cut at 40 ns, code 0 at slow has not yet rung down below 5 % of its kick. Its
+   pushing runs step the tail at 20 ns and stop at 40 ns, and 12 ns windows gave K_I within 1.5 %
+   of the 22 ns windows. The model bench runs one simulation at a time, since signoff already runs
+   a worker a corner.
+
+   The wake benches end where their measurement allows. wake_stress ends 50 ns after its ready,
+   well after its V_BC peak at about 95 ns. The start-up runs end at 250 ns and the regulated wakes
+   at 390 ns, which still measure a response of 225 and 365 ns against 140 and 312 ns at the
+   slowest crossing. The switch benches change hi or band 340 ns after en (120 and 56 ns after the
+   wake's ready at tt) and leave 380 ns after it, which measures a response of up to 360 ns against
+   about 296 ns at tt. A response beyond what a bench can measure fails it rather than passing.
+   .ci/run runs the configurations side by side. With all but the last of these cuts a fresh
+   clone took 1813 s and 200 CPU-minutes.
 
 Layout
 ------

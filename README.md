@@ -139,8 +139,8 @@ schematic's varicap and npn instances in place of what Magic sees there.
 
 | Figure of the drawn core | Value | Budget or rule | From |
 |---|---|---|---|
-| capacitance added on cp beyond the schematic | 90.7 fF | 120 fF (design review DR14) | `make layout` (layout/extract.py) |
-| capacitance added on cn beyond the schematic | 96.3 fF | 120 fF | `make layout` |
+| capacitance added on cp beyond the schematic | 93.4 fF | 120 fF (design review DR14) | `make layout` (layout/extract.py) |
+| capacitance added on cn beyond the schematic | 93.8 fF | 120 fF | `make layout` |
 | farthest point of an N+ area outside a well from a substrate tie | 12.43 um | 20 um (LU.b) | `make rules` |
 | least space beside a wide Metal1 line | 1.15 um | 0.22 um (M1.e) | `make rules` |
 | least space beside a wide Metal2, Metal3, Metal5 line | 0.90, 1.40, 1.00 um | 0.24 um (Mn.e) | `make rules` |
@@ -152,9 +152,7 @@ does not show it: on the bank plates inside each switch and on the varactor gate
 off-state cap and the trim cap were cut to give it back (doc/failures.rst). The varicap's own
 interdigitated Metal1 (about 10 fF between its gates and 10 fF from each gate to the well, per
 device) is already in the kit's varicap model, so layout/extract.py takes the capacitance that
-Magic finds on a lone varicap cell off the core, once a varicap (198 fF in all). The results table
-above is from the run before that change; the band bench on the new extraction gave a lowest
-carrier of 2.318 GHz at fast (signoff sim, extracted core), so band_low keeps 32 MHz.
+Magic finds on a lone varicap cell off the core, once a varicap (198 fF in all).
 
 ## Running it
 
@@ -171,8 +169,9 @@ the controller's co-simulation model) on a fresh machine.
 | `make test` | the project's tests (bench measurement code, the phase-noise model, the core's extraction and rule scripts, the logic and flow report readers, the noise tones) |
 
 `.ci/run` runs `make osc` and `make test` on the clean checkout, and then runs `signoff run` whole on
-every configuration in signoff/: vco.toml (the macro, kind models, with the extracted core) and
-vco_core.toml (the drawn core alone, kind analog, with DRC, LVS and core_band_high). Only a last
+every configuration in signoff/, side by side: vco.toml (the macro, kind models, with the extracted
+core) and vco_core.toml (the drawn core alone, kind analog, with DRC, LVS and core_band_high). It
+prints the wall and CPU time of each configuration. Only a last
 line of `SIGNOFF PASS` is a sign-off. `SIGNOFF OPEN` means that every failing item is listed in
 signoff/pending with its reason.
 
