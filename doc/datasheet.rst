@@ -209,22 +209,24 @@ case holds the window's top code with ready high (signoff/pending).
      - 0
 
 reg_switch at tt wakes kicked from the enable edge in the low target and raises hi at 342 ns, and
-reg_band wakes kicked in the high target and changes band 7 to 6 at 342 ns. Ready came RESW ns
-after the hi change and RESB ns after the band change (t_reswitch and t_reswitch_band, 400 ns max),
-with no code change after it, and the supply current was IDDL mA holding the low target (code CL)
-and IDDH mA holding the high target (code CH) (signoff sim at tt, extracted core). The peak forward V_BC over a whole wake at ff, 1.65 V, -20 C, iref +5 % was 0.427 V in the
-regulated high target and 0.426 V in fixed high mode (0.5 V max). The controller's clock-to-code is
+reg_band wakes kicked in the high target and changes band 7 to 6 at 342 ns. Ready came 287.7 ns
+after the hi change and 287.7 ns after the band change (t_reswitch and t_reswitch_band, 400 ns max),
+with no code change after it, and the supply current was 2.80 mA holding the low target (code 4)
+and 3.22 mA holding the high target (code 5) (.ci/run of 2026-12-25, extracted core). The peak
+forward V_BC over a whole wake at ff, 1.65 V, -20 C, iref +5 % was 0.425 V in the regulated high
+target and 0.426 V in fixed high mode (0.5 V max). The controller's clock-to-code is
 0.50 to 0.54 ns in the routed netlist at typical, and the d_cosim model holds 0.5 ns.
 
 Results
 -------
 
-The figures come from the ``.ci/run`` of 2026-12-24 on a fresh clone: ``signoff run
-signoff/vco.toml`` and ``signoff run signoff/vco_core.toml``, whose bench logs lie in
-build/signoff/vco/spec/BENCH/CORNER. The whole-macro benches simulate the drawn core from its
-extracted netlist with the schematics of the other blocks; the view column says which. Phase noise
-is an estimate from .noise and the model, and is labelled so. The margin is that of the worst
-corner.
+The figures come from the ``.ci/run`` of 2026-12-25 on a fresh clone: ``signoff run
+signoff/vco.toml``, which ended SIGNOFF OPEN with three rows of the regulated cells missed at the
+slow corner (signoff/pending), and ``signoff run signoff/vco_core.toml``, which ended SIGNOFF PASS.
+Their bench logs lie in build/signoff/vco/spec/BENCH/CORNER. The whole-macro benches simulate the
+drawn core from its extracted netlist with the schematics of the other blocks, and the regulated
+benches run the controller's RTL in d_cosim; the view column says which. Phase noise is an estimate
+from .noise and the model, and is labelled so. The margin is that of the worst corner.
 
 .. list-table::
    :header-rows: 1
@@ -238,58 +240,40 @@ corner.
      - View
    * - lowest carrier, each mode (band_low)
      - 2.35 GHz max
-     - 2.299 GHz
+     - 2.317 GHz
      - fast
-     - 51 MHz
+     - 33.4 MHz
      - extracted core
    * - highest carrier, each mode (band_high)
      - 2.53 GHz min
-     - 2.593 GHz
+     - 2.627 GHz
      - slow
-     - 63 MHz
+     - 97.1 MHz
      - extracted core
    * - least adjacent-band overlap (band_overlap)
      - 1 MHz min
-     - 21.1 MHz
+     - 26.3 MHz
      - slow
-     - 20.1 MHz
+     - 25.3 MHz
      - extracted core
-   * - highest carrier of the core alone (core_band_high)
-     - 2.53 GHz min
-     - 2.597 GHz
+   * - least adjacent-band overlap of the tank, core off (tank_overlap)
+     - 1 MHz min
+     - 26.1 MHz
      - slow
-     - 67 MHz
+     - 25.1 MHz
      - extracted core
    * - start-up to within 10 %, low mode (startup)
      - 300 ns max
-     - 128.7 ns
+     - 113.0 ns
      - slow
-     - 171 ns
+     - 187.0 ns
      - extracted core
-   * - the same at ss, 1.35 V, 85 C, iref -5 % (startup_slow_hot_iref_low)
+   * - the same, ss, 1.35 V, 85 C, iref -5 % (startup_slow_hot_iref_low)
      - 300 ns max
-     - 167.6 ns
+     - 139.8 ns
      - slow, hot
-     - 132 ns
+     - 160.2 ns
      - extracted core
-   * - phase noise at 1 MHz, high mode (pn_high), estimate
-     - -112 dBc/Hz max
-     - -117.9 dBc/Hz
-     - fast
-     - 5.9 dB
-     - model
-   * - phase noise at 1 MHz, low mode (pn_low), estimate
-     - -102 dBc/Hz max
-     - -109.7 dBc/Hz
-     - fast
-     - 7.7 dB
-     - model
-   * - stretch: phase noise, high mode (pn_high_stretch), estimate
-     - -116 dBc/Hz max
-     - -117.9 dBc/Hz
-     - fast
-     - 1.9 dB
-     - model
    * - tail noise at 2f0 below the same tail undegenerated, high mode (tail_noise_high)
      - 12 dB min
      - 13.90 dB
@@ -306,60 +290,267 @@ corner.
      - 1.45 V max
      - 0.968 V
      - slow
-     - 0.482 V
+     - 0.48 V
      - extracted core
    * - peak forward core V_BC, high mode (vbc_peak)
      - 0.5 V max
-     - 0.417 V
+     - 0.419 V
      - fast
-     - 83 mV
+     - 81.1 mV
      - extracted core
-   * - the same at ff, 1.65 V, -20 C, iref +5 % (vbc_fast_cold_iref_high)
+   * - the same, ff, 1.65 V, -20 C, iref +5 % (vbc_fast_cold_iref_high)
      - 0.5 V max
-     - 0.466 V
+     - 0.469 V
      - fast, cold
-     - 34 mV
+     - 30.9 mV
      - extracted core
-   * - V_BC with mismatch, 10 samples (vbc_mismatch)
+   * - V_BC with mismatch, 10 samples at tt (vbc_mismatch)
      - 0.5 V max
-     - 0.422 V
-     - tt, sample 9
-     - 78 mV
+     - 0.418 V
+     - tt, 10 samples
+     - 82.0 mV
      - extracted core
    * - least tail V_CE over the cycle, high mode (tail_vce)
      - 0.3 V min
      - 0.330 V
      - slow
-     - 30 mV
+     - 30.2 mV
      - extracted core
    * - supply current, high mode (idd_high)
      - 7.5 mA max
-     - 3.93 mA
+     - 4.03 mA
      - tt
-     - 3.57 mA
+     - 3.47 mA
      - extracted core
    * - supply current, low mode (idd_low)
      - 3.2 mA max
-     - 1.93 mA
+     - 2.01 mA
      - tt
-     - 1.27 mA
+     - 1.19 mA
      - extracted core
    * - prescaler drive, weaker mode (function_typ, function)
      - 300 mVpp min
-     - 444 mVpp
+     - 446 mVpp
      - fast
-     - 144 mVpp
+     - 146 mVpp
      - extracted core
+   * - phase noise at 1 MHz, high mode (pn_high), estimate
+     - -112 dBc/Hz max
+     - -117.0 dBc/Hz
+     - fast
+     - 5.0 dB
+     - model
+   * - phase noise at 1 MHz, low mode (pn_low), estimate
+     - -102 dBc/Hz max
+     - -108.5 dBc/Hz
+     - fast
+     - 6.5 dB
+     - model
+   * - stretch: phase noise, high mode (pn_high_stretch), estimate
+     - -116 dBc/Hz max
+     - -117.0 dBc/Hz
+     - fast
+     - 1.0 dB
+     - model
    * - model swing against the transistors (model_swing)
      - 15 % max
-     - 5.4 %
+     - 5.5 %
      - fast
-     - 9.6 %
+     - 9.5 %
      - model against extracted core
+   * - detector load on the tank, resistance (det_load_r)
+     - 45 kOhm min
+     - 2395 kOhm
+     - slow
+     - 2350 kOhm
+     - schematic
+   * - detector load on the tank, capacitance (det_load_c)
+     - 15 fF max
+     - 2.62 fF
+     - slow
+     - 12.4 fF
+     - schematic
+   * - detector supply current (det_current)
+     - 60 uA max
+     - 48.2 uA
+     - fast
+     - 11.8 uA
+     - schematic
+   * - comparator supply current (cmp_current)
+     - 30 uA max
+     - 16.1 uA
+     - fast
+     - 13.9 uA
+     - schematic
+   * - wrong comparator decisions (cmp_decisions)
+     - 0 max
+     - 0
+     - tt
+     - 0
+     - schematic
+   * - clock fall to decision (cmp_delay)
+     - 12 ns max
+     - 13.7 ns
+     - slow
+     - missed by 1.7 ns
+     - schematic
+   * - detector settling after a swing step (det_settle)
+     - 10 ns max
+     - 8.8 ns
+     - slow
+     - 1.2 ns
+     - schematic
+   * - high target against the weakest swing (th_high_below_weakest)
+     - 334 mV max
+     - 360 mV
+     - slow
+     - missed by 25.8 mV
+     - schematic
+   * - low target against the weakest swing (th_low_below_weakest)
+     - 245 mV max
+     - 265 mV
+     - slow
+     - missed by 19.9 mV
+     - schematic
+   * - level_up delay (shift_up)
+     - 2 ns max
+     - 1.27 ns
+     - slow
+     - 0.73 ns
+     - schematic
+   * - level_dn delay (shift_down)
+     - 2 ns max
+     - 1.19 ns
+     - slow
+     - 0.81 ns
+     - schematic
+   * - level_up static current (shift_static_up)
+     - 1 uA max
+     - 0.022 uA
+     - fast
+     - 0.98 uA
+     - schematic
+   * - level_dn static current (shift_static_down)
+     - 1 uA max
+     - 0.00022 uA
+     - fast
+     - 1.00 uA
+     - schematic
+   * - regulated wake, en to ready and settled, low target (t_ready)
+     - 400 ns max
+     - 249.8 ns
+     - slow
+     - 150.2 ns
+     - extracted core, controller RTL
+   * - the same, ss, 1.35 V, 85 C, iref -5 % (t_ready_slow_hot_iref_low)
+     - 400 ns max
+     - 312.3 ns
+     - slow, hot
+     - 87.7 ns
+     - extracted core, controller RTL
+   * - code changes after ready in the wake (wake_changes)
+     - 0 max
+     - 0
+     - tt
+     - 0
+     - extracted core, controller RTL
+   * - hi 0 to 1 to ready and settled (t_reswitch)
+     - 400 ns max
+     - 287.7 ns
+     - tt
+     - 112.3 ns
+     - extracted core, controller RTL
+   * - band 7 to 6 to ready and settled (t_reswitch_band)
+     - 400 ns max
+     - 287.7 ns
+     - tt
+     - 112.3 ns
+     - extracted core, controller RTL
+   * - code changes after ready, reg_switch (switch_changes)
+     - 0 max
+     - 0
+     - tt
+     - 0
+     - extracted core, controller RTL
+   * - code changes after ready, reg_band (band_switch_changes)
+     - 0 max
+     - 0
+     - tt
+     - 0
+     - extracted core, controller RTL
+   * - supply current, regulated high target (idd_reg_high)
+     - 7.5 mA max
+     - 3.22 mA
+     - tt
+     - 4.28 mA
+     - extracted core, controller RTL
+   * - supply current, regulated low target (idd_reg_low)
+     - 3.2 mA max
+     - 2.80 mA
+     - tt
+     - 0.40 mA
+     - extracted core, controller RTL
+   * - peak forward V_BC over a regulated wake, ff, 1.65 V, -20 C, iref +5 % (vbc_wake)
+     - 0.5 V max
+     - 0.425 V
+     - fast, cold
+     - 75.5 mV
+     - extracted core, controller RTL
+   * - the same in fixed high mode (vbc_wake_fixed)
+     - 0.5 V max
+     - 0.426 V
+     - fast, cold
+     - 73.9 mV
+     - extracted core
+   * - controller against its cycle model, RTL and netlist (logic_bench)
+     - 0 max
+     - 0
+     - tt
+     - 0
+     - RTL and netlist
+   * - unknown outputs in the reset test (logic_reset)
+     - 0 max
+     - 0
+     - tt
+     - 0
+     - RTL
+   * - routing violations (flow_routed)
+     - 0 max
+     - 0
+     - tt
+     - 0
+     - routed netlist
+   * - setup slack, slow Liberty (flow_setup_slow)
+     - 0 ns min
+     - 9.325 ns
+     - slow
+     - 9.32 ns
+     - routed netlist
+   * - hold slack, slow Liberty (flow_hold_slow)
+     - 0 ns min
+     - 0.291 ns
+     - slow
+     - 0.29 ns
+     - routed netlist
+   * - setup slack, fast Liberty (flow_setup_fast)
+     - 0 ns min
+     - 10.078 ns
+     - fast
+     - 10.1 ns
+     - routed netlist
+   * - hold slack, fast Liberty (flow_hold_fast)
+     - 0 ns min
+     - 0.122 ns
+     - fast
+     - 0.12 ns
+     - routed netlist
 
-Every row is met at every corner. doc/crossings.rst gives the same benches at the twelve crossings
-of the ranges, where the thinnest margins are the low-mode prescaler drive at ss, 1.35 V, 85 C with
-iref 5 % low (304 mVpp) and the tail V_CE at ss, 1.35 V, -20 C with iref 5 % high (0.321 V).
+The three misses are the high and low targets against the weakest swing and the comparator's
+delay, all at the slow corner; doc/failures.rst gives their causes. doc/crossings.rst gives the
+fixed-mode benches at the twelve crossings of the ranges, from a run before the detector was
+attached to the tank, where the thinnest margins are the low-mode prescaler drive at ss, 1.35 V,
+85 C with iref 5 % low (304 mVpp) and the tail V_CE at ss, 1.35 V, -20 C with iref 5 % high
+(0.321 V).
 
 Phase noise
 -----------
@@ -392,39 +583,45 @@ The model has no flicker
 term. It is evaluated at band 0 and vtune 1.1 V, band 4 and 0.65 V, and band 7 and 0.2 V, and the
 worst of the three is reported.
 
-.. list-table:: Noise terms at the worst point, an estimate from .noise and the model (model bench, fast corner, .ci/run of 2026-12-24)
+.. list-table:: Noise terms at the worst point, an estimate from .noise and the model (model bench, fast corner, .ci/run of 2026-12-25)
    :header-rows: 1
 
    * - Mode
      - Point
      - k
      - A (V)
-     - n
      - c
      - F: tank, shot, base, tail
      - Leeson (dBc/Hz)
      - FM (dBc/Hz)
+     - K_I (MHz/mA)
+     - S_I (A^2/Hz)
+     - Pushing (dBc/Hz)
      - Total (dBc/Hz)
    * - high
      - band 0, 1.1 V
-     - 3.25
-     - 0.420
-     - 1.277
-     - 0.174
-     - 1.00, 0.32, 0.36, 0.20
-     - -118.2
-     - -129.8
-     - -117.9
+     - 3.28
+     - 0.423
+     - 0.172
+     - 1.00, 0.32, 0.36, 0.04
+     - -118.4
+     - -128.8
+     - 6.72
+     - 1.9e-20
+     - -123.7
+     - -117.0
    * - low
      - band 0, 1.1 V
-     - 1.56
-     - 0.151
-     - 1.267
-     - 0.180
-     - 1.00, 0.32, 0.18, 0.20
-     - -109.7
-     - -129.8
-     - -109.7
+     - 1.57
+     - 0.153
+     - 0.178
+     - 1.00, 0.32, 0.18, 0.03
+     - -110.1
+     - -128.8
+     - 29.9
+     - 9.8e-21
+     - -113.6
+     - -108.5
 
 .. figure:: pn_offset.png
 

@@ -209,7 +209,7 @@ finding, the fix taken into the design, and the bench or test that covers it.
        near 2f0.
      - minor
      - model/equations.py derives F_tail from the pair's square-wave switching into the half-current
-       load: (1 - d) (|a_1|^2 + |a_3|^2) / 4 R_p S_tail / 4kT, with |a_m| = 2 / (pi m) and the duty
+       load: (1 - d) (``|a_1|^2 + |a_3|^2``) / 4 R_p S_tail / 4kT, with ``|a_m| = 2 / (pi m)`` and the duty
        factor d of the reference's section III, in which both devices conduct and the tail noise
        does not reach the tank.
      - tests/test_model.py (the factor by hand, the square-wave weights, the duty factor by hand,

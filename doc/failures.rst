@@ -242,6 +242,14 @@ Targets above the weakest swing at slow
    detector alone. Not yet mended (signoff/pending); the weakest case then holds the window's top
    code with ready high, as the controller intends for a weak tank.
 
+Comparator delay at slow
+   At the least overdrive of the detector bench's ramps, the clock's falling edge to dec takes
+   13.7 ns at slow against 12 ns (6.2 ns at tt, 4.2 ns at fast). The ramps step the swing by 4.5
+   to 7.2 mV a clock period, so the overdrive at the first decision above a threshold is a few mV
+   at most; why the latch is slowest at slow has not been studied further. The controller reads dec half a period (15.6 ns) after the edge, so the
+   read still follows the decision, but without the margin that the row asks. Not yet mended and
+   no attempt recorded (signoff/pending).
+
 Operating point of the detector bench at slow
    At ss, 1.35 V, -20 C, ngspice found no operating point for the detector and comparator: gmin and
    source stepping both failed. The regulated decks and the detector bench set rshunt = 1 TOhm,
@@ -298,8 +306,9 @@ CI time with the regulated benches
    slowest crossing. The switch benches change hi or band 340 ns after en (120 and 56 ns after the
    wake's ready at tt) and leave 380 ns after it, which measures a response of up to 360 ns against
    about 296 ns at tt. A response beyond what a bench can measure fails it rather than passing.
-   .ci/run runs the configurations side by side. With all but the last of these cuts a fresh
-   clone took 1813 s and 200 CPU-minutes.
+   .ci/run runs the configurations side by side. Before the cuts to the wake and switch runs, the
+   model's swing and the stress window, a fresh clone took 1813 s and 200 CPU-minutes; with them it
+   took 1591 s and 175 CPU-minutes on 8 cores.
 
 Layout
 ------

@@ -39,51 +39,88 @@ whose swing reaches the target, holds it and raises ready.
 
 ## Results
 
-Figures from the `.ci/run` of 2026-12-24 on a fresh clone, which took 1407 s on 8 cores:
-`signoff run signoff/vco.toml` and `signoff run signoff/vco_core.toml` (DRC, LVS and the core row)
-both ended SIGNOFF PASS, and every planted fault was caught. Every whole-macro bench simulates the
-drawn core from its extracted netlist, with the schematics of tail_rid, bias_dac and cml_buf and
-estimated loads for the wiring between blocks; the view column says which. Phase noise is an
+Figures from the `.ci/run` of 2026-12-25 on a fresh clone, which took 1591 s on 8 cores and 175
+CPU-minutes. `signoff run signoff/vco.toml` ended SIGNOFF OPEN: every failing item is in
+signoff/pending, which holds three rows of the regulated cells that miss at the slow corner. `signoff
+run signoff/vco_core.toml` (DRC, LVS and the core row) ended SIGNOFF PASS, and every planted fault
+was caught. Every whole-macro bench simulates the drawn core from its extracted netlist, with the
+schematics of the other blocks and estimated loads for the wiring between blocks; the regulated
+benches run the controller's RTL in d_cosim, and the view column says which. The detector,
+comparator and level-shifter rows come from benches of those cells alone. Phase noise is an
 estimate from .noise and the model, whose parameters come from block simulations at the same
 corner, and the model's swing is held to the transistors at every bias code. Corners: tt (1.5 V,
 27 C), slow (ss, 1.35 V, -20 C, passives and HBT wcs) and fast (ff, 1.65 V, 85 C, passives and HBT
-bcs). iref is 25 uA at every corner, and 25 uA plus or minus 5 % where a row says so. The margin is
-that of the worst corner. doc/datasheet.rst gives the phase-noise terms, the plots and the
-schematics, and doc/crossings.rst the same benches at the twelve crossings of the specification's
-ranges.
+bcs), with vdd_d at 1.2, 1.08 and 1.32 V. iref is 25 uA at every corner, and 25 uA plus or minus
+5 % where a row says so. The flow rows time the controller's routed netlist against the kit's slow
+and fast Liberty with one SPEF extracted at typical. The margin is that of the worst corner.
+doc/datasheet.rst gives the phase-noise terms, the plots and the schematics, and doc/crossings.rst
+the fixed-mode benches at the twelve crossings of the specification's ranges.
 
 | Row | Limit | tt | slow | fast | Worst margin | View |
 |---|---|---|---|---|---|---|
-| lowest carrier, each mode (band_low) | 2.35 GHz max | 2.207 | 2.126 | 2.299 | 50.9 MHz | extracted core |
-| highest carrier, each mode (band_high) | 2.53 GHz min | 2.677 | 2.593 | 2.772 | 62.7 MHz | extracted core |
-| least adjacent-band overlap (band_overlap) | 1 MHz min | 26.5 | 21.1 | 32.3 | 20.1 MHz | extracted core |
-| highest carrier of the core alone (core_band_high) | 2.53 GHz min | 2.682 | 2.597 | 2.777 | 67.0 MHz | extracted core |
-| start-up to within 10 %, low mode (startup) | 300 ns max | 116.8 | 128.7 | 101.6 | 171.3 ns | extracted core |
-| the same, ss, 1.35 V, 85 C, iref -5 % (startup_slow_hot_iref_low) | 300 ns max |  | 167.6 |  | 132.4 ns | extracted core |
-| tail noise at 2f0 below the same tail undegenerated, high mode | 12 dB min | 14.79 | 15.72 | 13.90 | 1.9 dB | schematic |
-| tail noise at 2f0 below the same tail undegenerated, low mode | 8 dB min | 10.90 | 11.56 | 10.21 | 2.2 dB | schematic |
-| peak core V_CE, high mode (vce_peak) | 1.45 V max | 0.916 | 0.968 | 0.854 | 0.482 V | extracted core |
-| peak forward core V_BC, high mode (vbc_peak) | 0.5 V max | 0.401 | 0.400 | 0.417 | 83 mV | extracted core |
-| the same, ff, 1.65 V, -20 C, iref +5 % (vbc_fast_cold_iref_high) | 0.5 V max |  |  | 0.466 | 34 mV | extracted core |
-| V_BC with mismatch, 10 samples at tt (vbc_mismatch) | 0.5 V max | 0.422 worst |  |  | 78 mV | extracted core |
-| least tail V_CE over the cycle, high mode (tail_vce) | 0.3 V min | 0.539 | 0.330 | 0.762 | 30 mV | extracted core |
-| supply current, high mode (idd_high) | 7.5 mA max | 3.93 |  |  | 3.57 mA | extracted core |
-| supply current, low mode (idd_low) | 3.2 mA max | 1.93 |  |  | 1.27 mA | extracted core |
-| prescaler drive, weaker mode (function_typ, function) | 300 mVpp min | 507 | 552 | 444 | 144 mVpp | extracted core |
-| phase noise at 1 MHz, high mode (pn_high), estimate | -112 dBc/Hz max | -118.9 | -119.9 | -117.9 | 5.9 dB | model |
-| phase noise at 1 MHz, low mode (pn_low), estimate | -102 dBc/Hz max | -111.2 | -112.4 | -109.7 | 7.7 dB | model |
-| model swing against the transistors (model_swing) | 15 % max | 4.6 | 3.8 | 5.4 | 9.6 % | model against extracted core |
-| stretch: phase noise, high mode (pn_high_stretch), estimate | -116 dBc/Hz max | -118.9 | -119.9 | -117.9 | 1.9 dB | model |
+| lowest carrier, each mode (band_low) | 2.35 GHz max | 2.223 | 2.142 | 2.317 | 33.4 MHz | extracted core |
+| highest carrier, each mode (band_high) | 2.53 GHz min | 2.713 | 2.627 | 2.810 | 97.1 MHz | extracted core |
+| least adjacent-band overlap (band_overlap) | 1 MHz min | 32.5 | 26.3 | 39.4 | 25.3 MHz | extracted core |
+| least adjacent-band overlap of the tank, core off (tank_overlap) | 1 MHz min | 32.2 | 26.1 | 38.9 | 25.1 MHz | extracted core |
+| start-up to within 10 %, low mode (startup) | 300 ns max | 101.2 | 113.0 | 87.3 | 187.0 ns | extracted core |
+| the same, ss, 1.35 V, 85 C, iref -5 % (startup_slow_hot_iref_low) | 300 ns max |  | 139.8 |  | 160.2 ns | extracted core |
+| tail noise at 2f0 below the same tail undegenerated, high mode (tail_noise_high) | 12 dB min | 14.78 | 15.71 | 13.90 | 1.90 dB | schematic |
+| the same, low mode (tail_noise_low) | 8 dB min | 10.90 | 11.56 | 10.21 | 2.21 dB | schematic |
+| peak core V_CE, high mode (vce_peak) | 1.45 V max | 0.916 | 0.968 | 0.854 | 0.48 V | extracted core |
+| peak forward core V_BC, high mode (vbc_peak) | 0.5 V max | 0.406 | 0.405 | 0.419 | 81.1 mV | extracted core |
+| the same, ff, 1.65 V, -20 C, iref +5 % (vbc_fast_cold_iref_high) | 0.5 V max |  |  | 0.469 | 30.9 mV | extracted core |
+| V_BC with mismatch, 10 samples at tt (vbc_mismatch) | 0.5 V max | 0.418 worst |  |  | 82.0 mV | extracted core |
+| least tail V_CE over the cycle, high mode (tail_vce) | 0.3 V min | 0.540 | 0.330 | 0.762 | 30.2 mV | extracted core |
+| supply current, high mode (idd_high) | 7.5 mA max | 4.03 |  |  | 3.47 mA | extracted core |
+| supply current, low mode (idd_low) | 3.2 mA max | 2.01 |  |  | 1.19 mA | extracted core |
+| prescaler drive, weaker mode (function_typ, function) | 300 mVpp min | 508 | 553 | 446 | 146 mVpp | extracted core |
+| phase noise at 1 MHz, high mode (pn_high), estimate | -112 dBc/Hz max | -118.1 | -119.3 | -117.0 | 5.0 dB | model |
+| phase noise at 1 MHz, low mode (pn_low), estimate | -102 dBc/Hz max | -109.9 | -111.2 | -108.5 | 6.5 dB | model |
+| stretch: phase noise, high mode (pn_high_stretch), estimate | -116 dBc/Hz max | -118.1 | -119.3 | -117.0 | 1.0 dB | model |
+| model swing against the transistors (model_swing) | 15 % max | 4.6 | 3.9 | 5.5 | 9.5 % | model against extracted core |
+| detector load on the tank, resistance (det_load_r) | 45 kOhm min | 3107 | 2395 | 4612 | 2350 kOhm | schematic |
+| detector load on the tank, capacitance (det_load_c) | 15 fF max | 2.32 | 2.62 | 2.02 | 12.4 fF | schematic |
+| detector supply current (det_current) | 60 uA max | 47.0 | 44.6 | 48.2 | 11.8 uA | schematic |
+| comparator supply current (cmp_current) | 30 uA max | 12.6 | 9.2 | 16.1 | 13.9 uA | schematic |
+| wrong comparator decisions (cmp_decisions) | 0 max | 0 | 0 | 0 | 0 | schematic |
+| clock fall to decision (cmp_delay) | 12 ns max | 6.2 | 13.7 | 4.2 | missed by 1.7 ns | schematic |
+| detector settling after a swing step (det_settle) | 10 ns max | 8.6 | 8.8 | 8.5 | 1.2 ns | schematic |
+| high target against the weakest swing (th_high_below_weakest) | 334 mV max | 328 | 360 | 320 | missed by 25.8 mV | schematic |
+| low target against the weakest swing (th_low_below_weakest) | 245 mV max | 235 | 265 | 236 | missed by 19.9 mV | schematic |
+| level_up delay (shift_up) | 2 ns max | 0.86 | 1.27 | 0.68 | 0.73 ns | schematic |
+| level_dn delay (shift_down) | 2 ns max | 0.62 | 1.19 | 0.44 | 0.81 ns | schematic |
+| level_up static current (shift_static_up) | 1 uA max | 0.00018 | 7.5e-07 | 0.022 | 0.98 uA | schematic |
+| level_dn static current (shift_static_down) | 1 uA max | 2.1e-05 | 2e-06 | 0.00022 | 1.00 uA | schematic |
+| regulated wake, en to ready and settled, low target (t_ready) | 400 ns max | 218.4 | 249.8 | 218.4 | 150.2 ns | extracted core, controller RTL |
+| the same, ss, 1.35 V, 85 C, iref -5 % (t_ready_slow_hot_iref_low) | 400 ns max |  | 312.3 |  | 87.7 ns | extracted core, controller RTL |
+| code changes after ready in the wake (wake_changes) | 0 max | 0 | 0 | 0 | 0 | extracted core, controller RTL |
+| hi 0 to 1 to ready and settled (t_reswitch) | 400 ns max | 287.7 |  |  | 112.3 ns | extracted core, controller RTL |
+| band 7 to 6 to ready and settled (t_reswitch_band) | 400 ns max | 287.7 |  |  | 112.3 ns | extracted core, controller RTL |
+| code changes after ready, reg_switch (switch_changes) | 0 max | 0 |  |  | 0 | extracted core, controller RTL |
+| code changes after ready, reg_band (band_switch_changes) | 0 max | 0 |  |  | 0 | extracted core, controller RTL |
+| supply current, regulated high target (idd_reg_high) | 7.5 mA max | 3.22 |  |  | 4.28 mA | extracted core, controller RTL |
+| supply current, regulated low target (idd_reg_low) | 3.2 mA max | 2.80 |  |  | 0.40 mA | extracted core, controller RTL |
+| peak forward V_BC over a regulated wake, ff, 1.65 V, -20 C, iref +5 % (vbc_wake) | 0.5 V max |  |  | 0.425 | 75.5 mV | extracted core, controller RTL |
+| the same in fixed high mode (vbc_wake_fixed) | 0.5 V max |  |  | 0.426 | 73.9 mV | extracted core |
+| controller against its cycle model, RTL and netlist (logic_bench) | 0 max | 0 |  |  | 0 | RTL and netlist |
+| unknown outputs in the reset test (logic_reset) | 0 max | 0 |  |  | 0 | RTL |
+| routing violations (flow_routed) | 0 max | 0 |  |  | 0 | routed netlist |
+| setup slack, slow Liberty (flow_setup_slow) | 0 ns min |  | 9.325 |  | 9.32 ns | routed netlist |
+| hold slack, slow Liberty (flow_hold_slow) | 0 ns min |  | 0.291 |  | 0.29 ns | routed netlist |
+| setup slack, fast Liberty (flow_setup_fast) | 0 ns min |  |  | 10.078 | 10.1 ns | routed netlist |
+| hold slack, fast Liberty (flow_hold_fast) | 0 ns min |  |  | 0.122 | 0.12 ns | routed netlist |
 
-The band, stress and startup benches run bands 0 and 7 where the worst case can lie in either,
-and the band edges are taken per mode, so that each mode covers the band on its own. Every band
-point must also swing 0.1 Vpp or more, so that a dead tank can't pass for a carrier. The model
-bench evaluates phase noise at band 0 and vtune 1.1 V, band 4 and 0.65 V, and band 7 and 0.2 V;
-band 0 is the worst in both modes at every corner. The stress bench with 10 mismatch samples at
-the fast-cold crossing with iref 5 % high gave 0.483 V at worst (doc/crossings.rst). At the
-crossings the thinnest margins are the low-mode prescaler drive at ss, 1.35 V, 85 C with iref 5 %
-low (304 mVpp against 300) and the tail V_CE at ss, 1.35 V, -20 C with iref 5 % high (0.321 V
-against 0.3).
+The band and stress benches run bands 0 and 7, where the worst case can lie in either, and the
+startup bench runs both as well, since band 0 starts last at the three corners and band 7 at the
+slow-hot crossing. The band edges are taken per mode, so that each mode covers the band on its
+own, and every band point must swing 0.1 Vpp or more, so that a dead tank can't pass for a
+carrier. The model bench evaluates phase noise at band 0 and vtune 1.1 V, band 4 and 0.65 V, and
+band 7 and 0.2 V; band 0 is the worst in both modes at every corner. The stress bench with 10
+mismatch samples at the fast-cold crossing with iref 5 % high gave 0.483 V at worst
+(doc/crossings.rst). At the crossings the thinnest margins are the low-mode prescaler drive at
+ss, 1.35 V, 85 C with iref 5 % low (304 mVpp against 300) and the tail V_CE at ss, 1.35 V, -20 C
+with iref 5 % high (0.321 V against 0.3); doc/crossings.rst is from a run before the detector was
+attached to the tank.
 
 ## Ports
 
