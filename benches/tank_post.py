@@ -7,26 +7,17 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
 from measure import BANDS, VTUNES, MeasureError, run_dir  # noqa: E402
 from model.equations import tank_from_impedance  # noqa: E402
+from model.ngspice import SimulationError, read_columns  # noqa: E402
 
 SWEEP = (1.9e9, 3.1e9, 1201)
 
 
 def resonance(path):
     """f0 of one wrdata file of the tank's real and imaginary impedance over the sweep."""
-    if not path.is_file():
-        raise MeasureError(f"{path.name} was not written")
-    rows = []
-    for number, line in enumerate(path.read_text().splitlines(), 1):
-        fields = line.split()
-        if not fields:
-            continue
-        if len(fields) != 4:
-            raise MeasureError(f"{path.name}: line {number} has {len(fields)} columns, not 4")
-        try:
-            rows.append([float(field) for field in fields])
-        except ValueError:
-            raise MeasureError(f"{path.name}: line {number} is not numeric") from None
-    data = np.array(rows)
+    try:
+        data = read_columns(path, 4)
+    except SimulationError as error:
+        raise MeasureError(str(error)) from None
     freq = np.linspace(*SWEEP)
     if len(data) != len(freq) or np.max(np.abs(data[:, 0] - freq)) > 1.0:
         raise MeasureError(f"{path.name} does not hold the sweep")
