@@ -3,16 +3,26 @@ import sys
 import numpy as np
 
 from measure import MeasureError, enable_time, read_columns, run_dir
-from regulated import changes_between, code_at, crossings, decode, held_values, mean_current, response
+from regulated import changes_between, clock_to_code, code_at, crossings, decode, held_values, mean_current, \
+    response
 
 WAKE = ["vdiff", "en", "ready", "code0", "code1", "code2", "vcc", "vdd_d"]
 SWITCH = ["vdiff", "en", "hi", "ready", "code0", "code1", "code2", "vcc", "vdd_d", "ivcc"]
 BAND = ["vdiff", "en", "band0", "ready", "code0", "code1", "code2", "vcc", "vdd_d", "ivcc"]
+CLOCK_CODE = ["clk", "code_d0", "code_d1", "code_d2", "vdd_d"]
 IDD_WINDOW_S = 20e-9
 
 
 def codes(columns):
     return held_values(columns["time"], decode([columns[f"code{bit}"] for bit in range(3)], columns["vcc"]))
+
+
+def print_clock_to_code(folder):
+    columns = read_columns(folder / "clock_code.dat", CLOCK_CODE)
+    bits = [columns[f"code_d{bit}"] for bit in range(3)]
+    least, most = clock_to_code(columns["time"], columns["clk"], bits, columns["vdd_d"])
+    print(f"controller clock to code {least * 1e9:.3f} to {most * 1e9:.3f} ns")
+    print(f"clock_to_code_ns = {most * 1e9:.3f}")
 
 
 def wake(folder):
@@ -25,9 +35,11 @@ def wake(folder):
     print(f"wake ready {result['t_ready'] * 1e9:.2f} ns settle {result['t_settle'] * 1e9:.2f} ns "
           f"final {result['final']:.4f} V codes {' '.join(str(code) for _, code in held)}")
     print(f"t_ready_ns = {result['t_response'] * 1e9:.3f}")
-    print(f"changes_after_ready = {changes_between(held, result['ready_at'], time[-1])}")
+    print(f"changes_after_ready = {changes_between(held, result['first_ready'], time[-1])}")
+    print(f"ready_rises = {result['ready_rises']}")
     print(f"code = {code_at(held, time[-1])}")
     print(f"swing_final_v = {result['final']:.4f}")
+    print_clock_to_code(folder)
 
 
 def events(columns, expected):
@@ -56,13 +68,14 @@ def windows(columns, expected):
     found = {}
     for (t_event, name), t_stop in zip(changes, stops):
         result = response(time, columns["vdiff"], columns["ready"], level, t_event, t_stop)
-        count = changes_between(held, result["ready_at"], t_stop)
+        count = changes_between(held, result["first_ready"], t_stop)
         code = code_at(held, t_stop)
         idd = -1e3 * mean_current(time, columns["ivcc"], t_stop - IDD_WINDOW_S, t_stop)
         print(f"{name} at {t_event * 1e9:.1f} ns: ready {result['t_ready'] * 1e9:.2f} ns "
               f"settle {result['t_settle'] * 1e9:.2f} ns code {code} final {result['final']:.4f} V "
-              f"idd {idd:.3f} mA changes {count}")
-        found[name] = {"t": result["t_response"], "changes": count, "code": code, "idd": idd}
+              f"idd {idd:.3f} mA changes {count} ready rises {result['ready_rises']}")
+        found[name] = {"t": result["t_response"], "changes": count, "code": code, "idd": idd,
+                       "rises": result["ready_rises"]}
     return found
 
 
@@ -72,10 +85,12 @@ def switch(folder):
     print(f"t_wake_low_ns = {found['en']['t'] * 1e9:.3f}")
     print(f"t_reswitch_ns = {found['hi']['t'] * 1e9:.3f}")
     print(f"changes_after_ready = {sum(window['changes'] for window in found.values())}")
+    print(f"ready_rises = {max(window['rises'] for window in found.values())}")
     print(f"code_low = {found['en']['code']}")
     print(f"code_high = {found['hi']['code']}")
     print(f"idd_reg_low_ma = {found['en']['idd']:.4f}")
     print(f"idd_reg_high_ma = {found['hi']['idd']:.4f}")
+    print_clock_to_code(folder)
 
 
 def band(folder):
@@ -84,8 +99,10 @@ def band(folder):
     print(f"t_wake_high_ns = {found['en']['t'] * 1e9:.3f}")
     print(f"t_reswitch_ns = {found['band0']['t'] * 1e9:.3f}")
     print(f"changes_after_ready = {sum(window['changes'] for window in found.values())}")
+    print(f"ready_rises = {max(window['rises'] for window in found.values())}")
     print(f"code_band7 = {found['en']['code']}")
     print(f"code_band6 = {found['band0']['code']}")
+    print_clock_to_code(folder)
 
 
 def main():

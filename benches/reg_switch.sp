@@ -21,10 +21,11 @@ foreach n 1 2 3 4 5 6
   altermod xvco.xcore.xcvar$n:dsubw tlevc=1
 end
 save v(cp) v(cn) v(en) v(hi) v(ready) v(xvco.code0) v(xvco.code1) v(xvco.code2)
-+ v(vcc) v(vdd_d) i(vvcc)
++ v(vcc) v(vdd_d) i(vvcc) v(clk) v(xvco.code_d0) v(xvco.code_d1) v(xvco.code_d2)
 tran 20p 722n 0 20p
 let vdiff = v(cp) - v(cn)
 wrdata reg_switch.dat vdiff v(en) v(hi) v(ready) v(xvco.code0) v(xvco.code1) v(xvco.code2)
 + v(vcc) v(vdd_d) i(vvcc)
+wrdata clock_code.dat v(clk) v(xvco.code_d0) v(xvco.code_d1) v(xvco.code_d2) v(vdd_d)
 .endc
 .end

@@ -45,10 +45,11 @@ reset
 foreach n 1 2 3 4 5 6
   altermod xvco.xcore.xcvar$n:dsubw tlevc=1
 end
-save v(cp) v(cn) v(en) v(ready) v(xvco.code0) v(xvco.code1) v(xvco.code2) v(vcc) v(vdd_d) v(clk) v(xvco.code_d0) v(xvco.code_d1) v(xvco.code_d2) v(xvco.rcode0) v(xvco.rcode1) v(xvco.rcode2) v(xvco.vdet) v(xvco.th_alive) v(xvco.th_low) v(xvco.th_high) v(xvco.dec) v(xvco.sel0) v(xvco.sel1) v(xvco.tbias)
+save v(cp) v(cn) v(en) v(ready) v(xvco.code0) v(xvco.code1) v(xvco.code2) v(vcc) v(vdd_d) v(clk)
++ v(xvco.code_d0) v(xvco.code_d1) v(xvco.code_d2)
 tran 20p 390n 0 20p
 let vdiff = v(cp) - v(cn)
-wrdata extra.dat v(clk) v(xvco.code_d0) v(xvco.code_d1) v(xvco.code_d2) v(xvco.rcode0) v(xvco.rcode1) v(xvco.rcode2) v(xvco.vdet) v(xvco.th_alive) v(xvco.th_low) v(xvco.th_high) v(xvco.dec) v(xvco.sel0) v(xvco.sel1) v(xvco.tbias)
+wrdata clock_code.dat v(clk) v(xvco.code_d0) v(xvco.code_d1) v(xvco.code_d2) v(vdd_d)
 wrdata reg_wake.dat vdiff v(en) v(ready) v(xvco.code0) v(xvco.code1) v(xvco.code2) v(vcc) v(vdd_d)
 .endc
 .end

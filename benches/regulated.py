@@ -89,7 +89,8 @@ def response(time, v_diff, ready, ready_level, t_event, t_end):
     if max(t_ready, t_settle) > start:
         raise MeasureError(f"fewer than 20 ns held before {t_end * 1e9:.1f} ns")
     return {"t_ready": t_ready - t_event, "t_settle": t_settle - t_event,
-            "t_response": max(t_ready, t_settle) - t_event, "ready_at": t_ready, "final": final}
+            "t_response": max(t_ready, t_settle) - t_event, "ready_at": t_ready, "first_ready": rises[0],
+            "ready_rises": len(rises), "final": final}
 
 
 def mean_current(time, current, start, stop):
@@ -97,3 +98,18 @@ def mean_current(time, current, start, stop):
     if np.count_nonzero(inside) < 2:
         raise MeasureError(f"no current samples from {start * 1e9:.1f} to {stop * 1e9:.1f} ns")
     return float(np.trapezoid(current[inside], time[inside]) / (time[inside][-1] - time[inside][0]))
+
+
+def clock_to_code(time, clock, bits, supply):
+    """Least and largest delay from a rising clock edge to the code edges that follow it."""
+    level = 0.5 * float(np.median(supply))
+    clock_edges = np.array(crossings(time, clock, level))
+    delays = []
+    for bit in bits:
+        for edge in crossings(time, bit, level) + crossings(time, bit, level, rising=False):
+            before = clock_edges[clock_edges <= edge]
+            if len(before):
+                delays.append(edge - before[-1])
+    if not delays:
+        raise MeasureError("no code edge after a clock edge")
+    return min(delays), max(delays)

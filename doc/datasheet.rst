@@ -147,10 +147,12 @@ With reg high, the controller sets the bias code from the tank's swing. en low h
 with ready low, so the core starts on en at once, without the clock. After the two synchronising
 clock edges the comparator checks the detector's output against the alive floor at code 7. The
 controller then tries the window's second code, steps down after a pass and up after a fail,
-tries once more, and holds the least code that reached the target, or the window's top code when
-none did. ready rises with the hold. A change of en, reg, hi or band drops ready at once, and a
-change of hi or band while running starts a new search. A tank that never passes the alive floor
-keeps code 7 with ready low.
+and tries once more. A pass there holds the code and raises ready. After a fail the code steps up
+once more, and ready rises a period later only if the comparator passes that code at the alive
+floor; otherwise the search starts again at code 7. The held code is thus the least that reached
+the target, or the window's top code when none did. A change of en, reg, hi or band drops ready at
+once, and a change of hi or band while running starts a new search. A tank that never passes the
+alive floor keeps code 7 with ready low.
 
 .. list-table::
    :header-rows: 1
@@ -214,8 +216,10 @@ after the hi change and 287.7 ns after the band change (t_reswitch and t_reswitc
 with no code change after it, and the supply current was 2.80 mA holding the low target (code 4)
 and 3.22 mA holding the high target (code 5) (.ci/run of 2026-12-25, extracted core). The peak
 forward V_BC over a whole wake at ff, 1.65 V, -20 C, iref +5 % was 0.425 V in the regulated high
-target and 0.426 V in fixed high mode (0.5 V max). The controller's clock-to-code is
-0.50 to 0.54 ns in the routed netlist at typical, and the d_cosim model holds 0.5 ns.
+target and 0.426 V in fixed high mode (0.5 V max). The controller's clock-to-code is 0.50 to
+0.54 ns in the routed netlist at typical. The co-simulation holds 0.5 ns in d_cosim, with 10 ps
+input bridges, and the regulated benches print the delay from the clk pin's rising edge to the
+code at the controller's output buffer (clock_to_code_ns).
 
 Results
 -------

@@ -4,8 +4,10 @@ Design review
 The plan was reviewed before design work by reviewers who had no part in it and who had only the
 requirements and the plan. They worked concrete cases by hand and with small numeric models, and ran
 no circuit simulation. A second reading of the plan added cases SR1 and SR2, and a review of the
-first cut, with single benches run on the schematic, added DR10 to DR15. The table keeps each
-finding, the fix taken into the design, and the bench or test that covers it.
+first cut, with single benches run on the schematic, added DR10 to DR15. The reviews of the plan's
+regulated mode and of the model added DR16 to DR24, and a review of the controller's first cut
+added DR25 to DR28. The table keeps each finding, the fix taken into the design, and the bench or
+test that covers it.
 
 .. list-table::
    :header-rows: 1
@@ -250,6 +252,42 @@ finding, the fix taken into the design, and the bench or test that covers it.
        tank in the fixed mode, so every fixed-mode bench carries it.
      - rows det_load_r and det_load_c (detector bench, at 0.2 and 0.35 V and with en low, every
        corner); the fixed-mode rows run with the detector attached.
+   * - DR25
+     - Time to ready was one period over the budget at the weakest case: each trial takes two
+       periods, and the settle step took two more, so en 21.9 ns after a rising edge with 150 ns of
+       growth gave ready about 384 ns after en, and 10 ns of detector lag one period more.
+     - serious
+     - The final step raises ready one period after its code change (rtl/amp_ctrl.sv, FINAL_READ),
+       about 353 ns in all at the weakest case.
+     - logic/amp_ctrl_tb.sv sweeps en over one period in eight phases at the slow growth, with the
+       swing model 20 ns behind each code change (the detector settles in 8.5 to 8.8 ns); every case
+       ends within 352 ns. reg_wake at ss, 1.35 V, 85 C, iref -5 % (row
+       t_ready_slow_hot_iref_low).
+   * - DR26
+     - One false pass at the first alive compare gave ready on a dead tank, because both trials
+       failed and the settle step raised ready without a compare.
+     - serious
+     - The final step compares at the alive floor and raises ready only on a pass; otherwise the
+       search returns to the check at code 7.
+     - logic/amp_ctrl_tb.sv, a dead tank with one forced pass at the first alive compare, in both
+       windows: ready stays low and the code returns to 7.
+   * - DR27
+     - The measurement took the last rise of ready, so a ready that rose, dropped while the code
+       moved and rose again read as a clean wake.
+     - serious
+     - benches/reg_post.py counts code changes from the first rise of ready and prints
+       ready_rises.
+     - tests/test_regulated.py (a ready that rises, drops while the code moves and rises again
+       reports one change and two rises); rows wake_ready_rises and switch_ready_rises.
+   * - DR28
+     - The bridges' delays were left to ngspice's defaults, so the stated clock-to-code was wrong,
+       and a deck that starts with en high leaves the controller unknown.
+     - moderate
+     - The adc_bridge delays are 10 ps, the d_cosim delay 0.5 ns (the routed netlist's clock to
+       code at typical) and the dac_bridge edges 100 ps. Every regulated deck holds en low for its
+       first 2 to 5 ns, and the datasheet's pin table states that en is low while vdd_d comes up.
+     - logic/amp_ctrl_reset_tb.sv; reg_wake and reg_switch print clock_to_code_ns, the pin's
+       clock edge to the code at the controller's output buffer.
 
 Status
 ------

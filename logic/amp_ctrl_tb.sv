@@ -111,10 +111,18 @@ module amp_ctrl_tb;
         endcase
     endfunction
 
+    // a forced pass at the first compare that the controller reads after en
+    logic force_first = 1'b0;
+    int edges_since_en = 0;
+
+    always @(posedge clk) edges_since_en = en === 1'b1 ? edges_since_en + 1 : 0;
+
     always @(negedge clk) begin
         if (threshold_mv(sel) < 0.0 || $isunknown(sel)) begin
             fail("threshold select out of range");
             dec <= #(SHIFTER_NS) 1'b0;
+        end else if (force_first && edges_since_en == 2) begin
+            dec <= #(SHIFTER_NS) 1'b1;
         end else begin
             dec <= #(SHIFTER_NS) swing_mv() >= threshold_mv(sel);
         end
@@ -143,7 +151,7 @@ module amp_ctrl_tb;
     end
 
     always @(posedge ready)
-        if ($realtime - code_change_ns < 2.0 * PERIOD - 1.0) fail("ready before the code settled");
+        if ($realtime - code_change_ns < PERIOD - 1.0) fail("ready before the code settled");
 
     always @(code) if (clock_stopped && en === 1'b1) fail("code changed with the clock stopped");
 
@@ -192,12 +200,13 @@ module amp_ctrl_tb;
     endtask
 
     // edges from the first edge after en: the first compare read is at edge 3, the alive
-    // decision at the first edge after a compare that sees the grown swing, ready by 6 more
+    // decision at the first edge after a compare that sees the grown swing, then two trials of
+    // two edges and the final step of one
     function automatic int ready_bound(input real en_ns, input real first_edge_ns);
         int alive_edge = 3;
         while (first_edge_ns + (alive_edge - 1.5) * PERIOD < en_ns + growth_ns)
             alive_edge = alive_edge + 1;
-        return alive_edge + 6;
+        return alive_edge + 5;
     endfunction
 
     task automatic wake(input logic h, input logic [2:0] b, input real offset, output int edges);
@@ -272,6 +281,30 @@ module amp_ctrl_tb;
                     check_held(h, b, 12);
                 end
             end
+        end
+
+        // en over one clock period in eight phases, at the slow corner
+        for (int phase = 0; phase < 8; phase++) begin
+            start_case($sformatf("wake phase %0d of 8", phase));
+            corner(0.79, 150.0, 1.0);
+            wake(phase % 2, 3'd7, 0.2 + phase * PERIOD / 8.0, edges);
+            check_held(phase % 2, 3'd7, 4);
+        end
+
+        // a dead tank with one false pass at the first alive compare
+        for (int hv = 0; hv < 2; hv++) begin
+            start_case($sformatf("dead tank with a false alive pass hi %0d", hv));
+            corner(1.0, 100.0, 0.0);
+            reset_off(hv, 3'd2);
+            force_first = 1'b1;
+            en = 1'b1;
+            repeat (20) begin
+                @(posedge clk);
+                #0.5;
+                if (ready !== 1'b0) fail("ready rose on a dead tank");
+            end
+            force_first = 1'b0;
+            if (code !== 3'd7 || sel !== 2'd0) fail("dead tank did not return to code 7");
         end
 
         // tank that never passes the alive floor

@@ -21,8 +21,7 @@ module amp_ctrl (
         TRIAL1_READ,
         TRIAL2_WAIT,
         TRIAL2_READ,
-        SETTLE_WAIT,
-        SETTLE_READ,
+        FINAL_READ,
         HOLD
     } state_t;
 
@@ -103,14 +102,20 @@ module amp_ctrl (
                         state <= HOLD;
                         ready_q <= 1'b1;
                     end else begin
-                        state <= SETTLE_WAIT;
+                        state <= FINAL_READ;
                         code_inverted <= code_inverted - 3'd1;
                     end
                 end
-                SETTLE_WAIT: state <= SETTLE_READ;
-                SETTLE_READ: begin
-                    state <= HOLD;
-                    ready_q <= 1'b1;
+                // The final step reads the alive compare made half a period after its code
+                // change, so that one false pass at code 7 can't raise ready on a dead tank.
+                FINAL_READ: begin
+                    if (dec) begin
+                        state <= HOLD;
+                        ready_q <= 1'b1;
+                    end else begin
+                        state <= CHECK;
+                        code_inverted <= '0;
+                    end
                 end
                 default: state <= HOLD;
             endcase
@@ -119,7 +124,7 @@ module amp_ctrl (
 
     // outputs
     assign code = ~code_inverted;
-    assign sel = state == CHECK ? SEL_ALIVE : (hi_searched ? SEL_HIGH : SEL_LOW);
+    assign sel = state == CHECK || state == FINAL_READ ? SEL_ALIVE : (hi_searched ? SEL_HIGH : SEL_LOW);
     assign ready = ready_q & en & \reg & (hi == hi_searched) & (band == band_searched);
 
 endmodule

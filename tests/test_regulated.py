@@ -55,7 +55,19 @@ def write(path, columns):
     path.write_text("\n".join(rows) + "\n")
 
 
+def clock_file(folder, delays, stop=300e-9):
+    """A 32 MHz clock at vdd_d and code bits that change the given delays after edges 2, 3, ..."""
+    time = np.arange(0, stop, 10e-12)
+    period = 31.25e-9
+    clock = VDD_D * ((time % period) < period / 2)
+    edges = [(2 + index) * period + delay for index, delay in enumerate(delays)]
+    bits = [VDD_D * (np.searchsorted(edges, time, side="right") % 2 == 1), np.zeros_like(time),
+            np.zeros_like(time)]
+    write(folder / "clock_code.dat", [time, clock, *bits, np.full_like(time, VDD_D)])
+
+
 def wake_file(path, ready_at, settle_steps, codes, stop=300e-9):
+    clock_file(path.parent, [0.55e-9])
     time = grid(stop)
     columns = [time, swing(time, settle_steps), step(time, 5e-9, 0, VCC), step(time, ready_at, 0, VDD_D)]
     columns += code_bits(time, codes)
@@ -152,6 +164,26 @@ def test_wake_post_counts_changes_after_ready(tmp_path):
     assert found["code"] == 3
 
 
+def test_wake_post_counts_changes_from_the_first_ready(tmp_path):
+    wake_file(tmp_path / "reg_wake.dat", 150e-9, [(5e-9, 0.4)], [(0, 7), (120e-9, 3), (200e-9, 4)])
+    lines = (tmp_path / "reg_wake.dat").read_text().splitlines()
+    rows = [line.split() for line in lines]
+    for row in rows:
+        if 180e-9 <= float(row[0]) < 220e-9:
+            row[5] = f"{0.0:.9e}"
+    (tmp_path / "reg_wake.dat").write_text("\n".join(" ".join(row) for row in rows) + "\n")
+    found = figures(run_post(tmp_path, "wake").stdout)
+    assert found["ready_rises"] == 2
+    assert found["changes_after_ready"] == 1
+    assert found["code"] == 4
+
+
+def test_wake_post_one_clean_ready(tmp_path):
+    wake_file(tmp_path / "reg_wake.dat", 200e-9, [(5e-9, 0.6), (150e-9, 0.3)],
+              [(0, 7), (120e-9, 3), (180e-9, 2)])
+    assert figures(run_post(tmp_path, "wake").stdout)["ready_rises"] == 1
+
+
 @pytest.mark.parametrize("content", ["", "1 2 3\n", "0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 x\n" * 5])
 def test_wake_post_garbled_file_fails(tmp_path, content):
     (tmp_path / "reg_wake.dat").write_text(content)
@@ -165,6 +197,7 @@ def test_wake_post_missing_file_fails(tmp_path):
 
 
 def switch_file(path, wake_ready, hi_ready, late_change=None):
+    clock_file(path.parent, [0.55e-9])
     time = grid(600e-9)
     v_diff = swing(time, [(5e-9, 0.5), (60e-9, 0.3), (300e-9, 0.5), (380e-9, 0.45)], tau=2e-9)
     en = step(time, 5e-9, 0, VCC)
@@ -212,6 +245,7 @@ def test_switch_post_needs_every_change(tmp_path):
 
 
 def band_file(path, wake_ready, band_ready, late_change=None):
+    clock_file(path.parent, [0.55e-9])
     time = grid(600e-9)
     v_diff = swing(time, [(5e-9, 0.6), (60e-9, 0.45), (300e-9, 0.5), (360e-9, 0.42)], tau=2e-9)
     en = step(time, 5e-9, 0, VCC)
@@ -256,3 +290,28 @@ def test_band_post_wrong_order_fails(tmp_path):
 
 def test_post_unknown_mode_fails(tmp_path):
     assert run_post(tmp_path, "stress").returncode != 0
+
+
+@pytest.mark.parametrize("delays", [[0.5e-9, 0.9e-9, 0.6e-9], [0.9e-9, 0.5e-9, 0.6e-9]])
+def test_clock_to_code_takes_the_largest(tmp_path, delays):
+    wake_file(tmp_path / "reg_wake.dat", 200e-9, [(5e-9, 0.6), (150e-9, 0.3)],
+              [(0, 7), (120e-9, 3), (180e-9, 2)])
+    clock_file(tmp_path, delays)
+    found = figures(run_post(tmp_path, "wake").stdout)
+    assert found["clock_to_code_ns"] == pytest.approx(0.9, abs=0.02)
+
+
+def test_clock_to_code_without_a_code_edge_fails(tmp_path):
+    wake_file(tmp_path / "reg_wake.dat", 200e-9, [(5e-9, 0.6), (150e-9, 0.3)],
+              [(0, 7), (120e-9, 3), (180e-9, 2)])
+    clock_file(tmp_path, [])
+    result = run_post(tmp_path, "wake")
+    assert result.returncode != 0
+    assert "no code edge" in result.stderr
+
+
+def test_clock_to_code_missing_file_fails(tmp_path):
+    wake_file(tmp_path / "reg_wake.dat", 200e-9, [(5e-9, 0.6), (150e-9, 0.3)],
+              [(0, 7), (120e-9, 3), (180e-9, 2)])
+    (tmp_path / "clock_code.dat").unlink()
+    assert run_post(tmp_path, "wake").returncode != 0

@@ -32,10 +32,11 @@ corner. doc/datasheet.rst is the reference manual, with the plots and the schema
             ▲ clk (32 MHz), reg, hi                 └──► ready
 ```
 
-In the fixed mode (reg = 0) the bias pins set the code, as before. In the regulated mode (reg = 1)
+In the fixed mode (reg = 0) the bias pins set the code. In the regulated mode (reg = 1)
 the controller starts each wake at code 7, checks the detector's alive floor, searches the window
 that hi selects (codes 2 to 5 for the low target, 4 to 7 for the high target) for the least code
-whose swing reaches the target, holds it and raises ready.
+whose swing reaches the target, and holds it. ready rises only after a compare that passes on the
+held code, at the target or at the alive floor.
 
 ## Results
 
