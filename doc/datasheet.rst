@@ -211,8 +211,8 @@ case holds the window's top code with ready high (signoff/pending).
      - 0
 
 reg_switch at tt wakes kicked from the enable edge in the low target and raises hi at 342 ns, and
-reg_band wakes kicked in the high target and changes band 7 to 6 at 342 ns. Ready came 287.7 ns
-after the hi change and 287.7 ns after the band change (t_reswitch and t_reswitch_band, 400 ns max),
+reg_band wakes kicked in the high target and changes band 7 to 6 at 342 ns. Ready came 256.5 ns
+after the hi change and 256.5 ns after the band change (t_reswitch and t_reswitch_band, 400 ns max),
 with no code change after it, and the supply current was 2.80 mA holding the low target (code 4)
 and 3.22 mA holding the high target (code 5) (.ci/run of 2026-12-25, extracted core). The peak
 forward V_BC over a whole wake at ff, 1.65 V, -20 C, iref +5 % was 0.425 V in the regulated high
@@ -448,9 +448,9 @@ from .noise and the model, and is labelled so. The margin is that of the worst c
      - extracted core, controller RTL
    * - the same, ss, 1.35 V, 85 C, iref -5 % (t_ready_slow_hot_iref_low)
      - 400 ns max
-     - 312.3 ns
+     - 281.0 ns
      - slow, hot
-     - 87.7 ns
+     - 119.0 ns
      - extracted core, controller RTL
    * - code changes after ready in the wake (wake_changes)
      - 0 max
@@ -458,17 +458,23 @@ from .noise and the model, and is labelled so. The margin is that of the worst c
      - tt
      - 0
      - extracted core, controller RTL
+   * - rises of ready in the wake (wake_ready_rises)
+     - 1 max
+     - 1
+     - tt
+     - 0
+     - extracted core, controller RTL
    * - hi 0 to 1 to ready and settled (t_reswitch)
      - 400 ns max
-     - 287.7 ns
+     - 256.5 ns
      - tt
-     - 112.3 ns
+     - 143.5 ns
      - extracted core, controller RTL
    * - band 7 to 6 to ready and settled (t_reswitch_band)
      - 400 ns max
-     - 287.7 ns
+     - 256.5 ns
      - tt
-     - 112.3 ns
+     - 143.5 ns
      - extracted core, controller RTL
    * - code changes after ready, reg_switch (switch_changes)
      - 0 max
@@ -479,6 +485,18 @@ from .noise and the model, and is labelled so. The margin is that of the worst c
    * - code changes after ready, reg_band (band_switch_changes)
      - 0 max
      - 0
+     - tt
+     - 0
+     - extracted core, controller RTL
+   * - most rises of ready in a window, reg_switch (switch_ready_rises)
+     - 1 max
+     - 1
+     - tt
+     - 0
+     - extracted core, controller RTL
+   * - most rises of ready in a window, reg_band (band_ready_rises)
+     - 1 max
+     - 1
      - tt
      - 0
      - extracted core, controller RTL
@@ -526,27 +544,27 @@ from .noise and the model, and is labelled so. The margin is that of the worst c
      - routed netlist
    * - setup slack, slow Liberty (flow_setup_slow)
      - 0 ns min
-     - 9.325 ns
+     - 9.115 ns
      - slow
-     - 9.32 ns
+     - 9.12 ns
      - routed netlist
    * - hold slack, slow Liberty (flow_hold_slow)
      - 0 ns min
-     - 0.291 ns
+     - 0.262 ns
      - slow
-     - 0.29 ns
+     - 0.26 ns
      - routed netlist
    * - setup slack, fast Liberty (flow_setup_fast)
      - 0 ns min
-     - 10.078 ns
+     - 9.995 ns
      - fast
-     - 10.1 ns
+     - 9.99 ns
      - routed netlist
    * - hold slack, fast Liberty (flow_hold_fast)
      - 0 ns min
-     - 0.122 ns
+     - 0.111 ns
      - fast
-     - 0.12 ns
+     - 0.11 ns
      - routed netlist
 
 The three misses are the high and low targets against the weakest swing and the comparator's

@@ -40,7 +40,7 @@ held code, at the target or at the alive floor.
 
 ## Results
 
-Figures from the `.ci/run` of 2026-12-25 on a fresh clone, which took 1591 s on 8 cores and 175
+Figures from the `.ci/run` of 2026-12-25 on a fresh clone, which took 1407 s on 8 cores and 155
 CPU-minutes. `signoff run signoff/vco.toml` ended SIGNOFF OPEN: every failing item is in
 signoff/pending, which holds three rows of the regulated cells that miss at the slow corner. `signoff
 run signoff/vco_core.toml` (DRC, LVS and the core row) ended SIGNOFF PASS, and every planted fault
@@ -93,12 +93,15 @@ the fixed-mode benches at the twelve crossings of the specification's ranges.
 | level_up static current (shift_static_up) | 1 uA max | 0.00018 | 7.5e-07 | 0.022 | 0.98 uA | schematic |
 | level_dn static current (shift_static_down) | 1 uA max | 2.1e-05 | 2e-06 | 0.00022 | 1.00 uA | schematic |
 | regulated wake, en to ready and settled, low target (t_ready) | 400 ns max | 218.4 | 249.8 | 218.4 | 150.2 ns | extracted core, controller RTL |
-| the same, ss, 1.35 V, 85 C, iref -5 % (t_ready_slow_hot_iref_low) | 400 ns max |  | 312.3 |  | 87.7 ns | extracted core, controller RTL |
+| the same, ss, 1.35 V, 85 C, iref -5 % (t_ready_slow_hot_iref_low) | 400 ns max |  | 281.0 |  | 119.0 ns | extracted core, controller RTL |
 | code changes after ready in the wake (wake_changes) | 0 max | 0 | 0 | 0 | 0 | extracted core, controller RTL |
-| hi 0 to 1 to ready and settled (t_reswitch) | 400 ns max | 287.7 |  |  | 112.3 ns | extracted core, controller RTL |
-| band 7 to 6 to ready and settled (t_reswitch_band) | 400 ns max | 287.7 |  |  | 112.3 ns | extracted core, controller RTL |
+| rises of ready in the wake (wake_ready_rises) | 1 max | 1 | 1 | 1 | 0 | extracted core, controller RTL |
+| hi 0 to 1 to ready and settled (t_reswitch) | 400 ns max | 256.5 |  |  | 143.5 ns | extracted core, controller RTL |
+| band 7 to 6 to ready and settled (t_reswitch_band) | 400 ns max | 256.5 |  |  | 143.5 ns | extracted core, controller RTL |
 | code changes after ready, reg_switch (switch_changes) | 0 max | 0 |  |  | 0 | extracted core, controller RTL |
 | code changes after ready, reg_band (band_switch_changes) | 0 max | 0 |  |  | 0 | extracted core, controller RTL |
+| most rises of ready in a window, reg_switch (switch_ready_rises) | 1 max | 1 |  |  | 0 | extracted core, controller RTL |
+| most rises of ready in a window, reg_band (band_ready_rises) | 1 max | 1 |  |  | 0 | extracted core, controller RTL |
 | supply current, regulated high target (idd_reg_high) | 7.5 mA max | 3.22 |  |  | 4.28 mA | extracted core, controller RTL |
 | supply current, regulated low target (idd_reg_low) | 3.2 mA max | 2.80 |  |  | 0.40 mA | extracted core, controller RTL |
 | peak forward V_BC over a regulated wake, ff, 1.65 V, -20 C, iref +5 % (vbc_wake) | 0.5 V max |  |  | 0.425 | 75.5 mV | extracted core, controller RTL |
@@ -106,10 +109,10 @@ the fixed-mode benches at the twelve crossings of the specification's ranges.
 | controller against its cycle model, RTL and netlist (logic_bench) | 0 max | 0 |  |  | 0 | RTL and netlist |
 | unknown outputs in the reset test (logic_reset) | 0 max | 0 |  |  | 0 | RTL |
 | routing violations (flow_routed) | 0 max | 0 |  |  | 0 | routed netlist |
-| setup slack, slow Liberty (flow_setup_slow) | 0 ns min |  | 9.325 |  | 9.32 ns | routed netlist |
-| hold slack, slow Liberty (flow_hold_slow) | 0 ns min |  | 0.291 |  | 0.29 ns | routed netlist |
-| setup slack, fast Liberty (flow_setup_fast) | 0 ns min |  |  | 10.078 | 10.1 ns | routed netlist |
-| hold slack, fast Liberty (flow_hold_fast) | 0 ns min |  |  | 0.122 | 0.12 ns | routed netlist |
+| setup slack, slow Liberty (flow_setup_slow) | 0 ns min |  | 9.115 |  | 9.12 ns | routed netlist |
+| hold slack, slow Liberty (flow_hold_slow) | 0 ns min |  | 0.262 |  | 0.26 ns | routed netlist |
+| setup slack, fast Liberty (flow_setup_fast) | 0 ns min |  |  | 9.995 | 9.99 ns | routed netlist |
+| hold slack, fast Liberty (flow_hold_fast) | 0 ns min |  |  | 0.111 | 0.11 ns | routed netlist |
 
 The band and stress benches run bands 0 and 7, where the worst case can lie in either, and the
 startup bench runs both as well, since band 0 starts last at the three corners and band 7 at the
