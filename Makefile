@@ -46,21 +46,24 @@ crossings: setup netlists layout
 clean:
 	rm -rf build
 
-# drawn core: Magic builds the GDS in a fresh folder, because a stale .mag of a generated
+# drawn blocks: Magic builds each GDS in a fresh folder, because a stale .mag of a generated
 # device breaks gds write, and the own extracted netlist is rebuilt from it every time
 MAGICRC := $(PDK_ROOT)/$(PDK)/libs.tech/magic/ihp-sg13g2.magicrc
 LAYOUT_PYTHON ?= $(PYTHON_EXE)
+DRAWN := vco_core
+RF_NETS_vco_core := cp cn
 
-.PHONY: layout
-layout: netlists
+.PHONY: layout $(DRAWN:%=layout-%)
+layout: $(DRAWN:%=layout-%)
+
+$(DRAWN:%=layout-%): layout-%: netlists
 	@test -n "$(LAYOUT_PYTHON)" || { echo "PYTHON_EXE must name a Python with the klayout module"; exit 1; }
-	rm -rf build/layout/magic build/gds/vco_core.gds
-	mkdir -p build/layout/magic build/gds
-	cd build/layout/magic && PYTHON_EXE=$(LAYOUT_PYTHON) magic -dnull -noconsole -rcfile $(MAGICRC) \
-	  ../../../layout/vco_core.tcl </dev/null >magic.log 2>&1 || { cat magic.log; exit 1; }
-	@test -s build/gds/vco_core.gds || { cat build/layout/magic/magic.log; echo "no GDS of vco_core"; exit 1; }
-	$(LAYOUT_PYTHON) layout/extract.py --gds build/gds/vco_core.gds \
-	  --schematic build/netlist/vco_core.spice --out build/extracted/vco_core.spice
+	rm -rf build/layout/magic_$* build/gds/$*.gds
+	mkdir -p build/layout/magic_$* build/gds
+	cd build/layout/magic_$* && PYTHON_EXE=$(LAYOUT_PYTHON) magic -dnull -noconsole -rcfile $(MAGICRC) \
+	  ../../../layout/$*.tcl </dev/null >magic.log 2>&1 || { cat magic.log; exit 1; }
+	@test -s build/gds/$*.gds || { cat build/layout/magic_$*/magic.log; echo "no GDS of $*"; exit 1; }
+	$(LAYOUT_PYTHON) layout/extract.py --cell $* --nets $(RF_NETS_$*)
 
 .PHONY: rules picture
 rules: setup layout

@@ -1,4 +1,4 @@
-"""Own extracted netlist of the drawn core, built from Magic's flat extraction of its GDS.
+"""Own extracted netlist of a drawn block, built from Magic's flat extraction of its GDS.
 
 Magic can't extract the kit's svaricap and finds each npn13G2 with one unconnected emitter, so
 those devices are taken from the schematic, and everything else (MOS, resistors, MIM caps and the
@@ -113,12 +113,12 @@ def parse_magic(text):
     return ports, devices, capacitors
 
 
-def parse_schematic(text):
+def parse_schematic(text, cell=CELL):
     """Port order and the npn13G2 and svaricap instance lines of the schematic netlist."""
     ports, npns, varicaps = None, [], []
     for _, line in logical_lines(text):
         words = line.split()
-        if words[0].lower() == ".subckt" and words[1] == CELL:
+        if words[0].lower() == ".subckt" and words[1] == cell:
             ports = words[2:]
         elif ports is not None and words[0].lower().startswith("x"):
             models = [word.lower() for word in words if "=" not in word]
@@ -127,7 +127,7 @@ def parse_schematic(text):
             elif VARICAP in models:
                 varicaps.append((line, words[1:5]))
     if ports is None:
-        raise ExtractError(f"the schematic netlist has no .subckt {CELL}")
+        raise ExtractError(f"the schematic netlist has no .subckt {cell}")
     return ports, npns, varicaps
 
 
@@ -223,10 +223,10 @@ def drop_footprints(wired, varicaps, inside):
     return kept, sum(drop.values())
 
 
-def rebuild(magic_text, schematic_text, inside=None):
-    """The extracted netlist text and the added capacitance on each tank net."""
+def rebuild(magic_text, schematic_text, inside=None, cell=CELL, reported=TANK):
+    """The extracted netlist text and the added capacitance on each of the named nets."""
     magic_ports, devices, capacitors = parse_magic(magic_text)
-    ports, npns, varicaps = parse_schematic(schematic_text)
+    ports, npns, varicaps = parse_schematic(schematic_text, cell)
     missing = [port for port in ports if port not in magic_ports]
     if missing:
         raise ExtractError(f"ports not labelled in the layout: {' '.join(missing)}")
@@ -267,15 +267,15 @@ def rebuild(magic_text, schematic_text, inside=None):
     if inside is not None:
         wired, removed = drop_footprints(wired, varicaps, inside)
 
-    added = {side: defaultdict(float) for side in TANK}
+    added = {side: defaultdict(float) for side in reported}
     for _, a, b, farads in wired:
         for side, other in ((a, b), (b, a)):
             if side in added:
                 added[side][other] += farads
 
-    out = [f"* {CELL}, extracted from the drawn layout by layout/extract.py (generated, not hand-written)",
+    out = [f"* {cell}, extracted from the drawn layout by layout/extract.py (generated, not hand-written)",
            "* Magic's flat extraction, with the npn13G2 and svaricap instances of the schematic",
-           f".subckt {CELL} {' '.join(ports)}"]
+           f".subckt {cell} {' '.join(ports)}"]
     out += [line for line, _ in npns + varicaps]
     out += [f"{name} {' '.join(nets)} {model} {' '.join(parameters)}" for name, model, nets, parameters in kept]
     out += [f"{name} {a} {b} {farads:.6g}" for name, a, b, farads in wired]
@@ -313,33 +313,43 @@ def run_magic(gds, folder, cell=CELL):
 
 def main():
     parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
-    parser.add_argument("--gds", default=f"build/gds/{CELL}.gds")
-    parser.add_argument("--schematic", default=f"build/netlist/{CELL}.spice")
+    parser.add_argument("--cell", default=CELL)
+    parser.add_argument("--nets", nargs="+", default=list(TANK), help="nets whose added capacitance is printed")
+    parser.add_argument("--gds")
+    parser.add_argument("--schematic")
     parser.add_argument("--magic", help="Magic's flat netlist, read in place of running Magic")
     parser.add_argument("--varicap-gds", default="build/layout/svaricap.gds")
     parser.add_argument("--varicap-magic", help="Magic's netlist of a lone varicap, read in place of running Magic")
-    parser.add_argument("--work", default="build/layout/extract")
-    parser.add_argument("--out", default=f"build/extracted/{CELL}.spice")
+    parser.add_argument("--work")
+    parser.add_argument("--out")
     options = parser.parse_args()
+    cell = options.cell
+    gds = Path(options.gds or f"build/gds/{cell}.gds")
+    work = Path(options.work or f"build/layout/extract_{cell}")
+    out = Path(options.out or f"build/extracted/{cell}.spice")
     try:
         if options.magic:
             magic_text = Path(options.magic).read_text()
         else:
-            magic_text = run_magic(Path(options.gds), Path(options.work))
-        if options.varicap_magic:
-            varicap_text = Path(options.varicap_magic).read_text()
-        else:
-            varicap_text = run_magic(Path(options.varicap_gds), Path(options.work) / "varicap", "svaricap")
-        text, added, kept, dropped, removed = rebuild(magic_text, Path(options.schematic).read_text(),
-                                                      footprint(varicap_text))
+            magic_text = run_magic(gds, work, cell)
+        schematic_text = Path(options.schematic or f"build/netlist/{cell}.spice").read_text()
+        inside = None
+        if parse_schematic(schematic_text, cell)[2]:
+            if options.varicap_magic:
+                varicap_text = Path(options.varicap_magic).read_text()
+            else:
+                varicap_text = run_magic(Path(options.varicap_gds), work / "varicap", "svaricap")
+            inside = footprint(varicap_text)
+        text, added, kept, dropped, removed = rebuild(magic_text, schematic_text, inside, cell, options.nets)
     except (ExtractError, OSError) as error:
         print(f"extract: {error}", file=sys.stderr)
         return 1
-    Path(options.out).parent.mkdir(parents=True, exist_ok=True)
-    Path(options.out).write_text(text)
-    print(f"{options.out}: {kept} wiring capacitors kept, {dropped} to floating nodes or of zero value dropped")
-    print(f"inside the varicap footprints, held by the kit's model: {removed * 1e15:.2f} fF taken off")
-    for side in TANK:
+    out.parent.mkdir(parents=True, exist_ok=True)
+    out.write_text(text)
+    print(f"{out}: {kept} wiring capacitors kept, {dropped} to floating nodes or of zero value dropped")
+    if inside is not None:
+        print(f"inside the varicap footprints, held by the kit's model: {removed * 1e15:.2f} fF taken off")
+    for side in options.nets:
         total = sum(added[side].values())
         parts = ", ".join(f"{other} {farads * 1e15:.2f}" for other, farads in
                           sorted(added[side].items(), key=lambda item: -item[1]))
