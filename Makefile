@@ -51,6 +51,8 @@ clean:
 MAGICRC := $(PDK_ROOT)/$(PDK)/libs.tech/magic/ihp-sg13g2.magicrc
 LAYOUT_PYTHON ?= $(PYTHON_EXE)
 DRAWN := vco_core
+# blocks with a varicap are simulated from the project's own extraction, the rest from signoff's
+OWN_EXTRACTION := vco_core
 RF_NETS_vco_core := cp cn
 
 .PHONY: layout $(DRAWN:%=layout-%)
@@ -63,7 +65,7 @@ $(DRAWN:%=layout-%): layout-%: netlists
 	cd build/layout/magic_$* && PYTHON_EXE=$(LAYOUT_PYTHON) magic -dnull -noconsole -rcfile $(MAGICRC) \
 	  ../../../layout/$*.tcl </dev/null >magic.log 2>&1 || { cat magic.log; exit 1; }
 	@test -s build/gds/$*.gds || { cat build/layout/magic_$*/magic.log; echo "no GDS of $*"; exit 1; }
-	$(LAYOUT_PYTHON) layout/extract.py --cell $* --nets $(RF_NETS_$*)
+	$(if $(filter $*,$(OWN_EXTRACTION)),$(LAYOUT_PYTHON) layout/extract.py --cell $* --nets $(RF_NETS_$*))
 
 .PHONY: rules picture
 rules: setup layout
