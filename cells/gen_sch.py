@@ -418,7 +418,8 @@ def tail_rid(path):
     s.wire('tb', (200, 80), (60, 80), dec['c0'])
     s.wire('vss', dec['c1'], (60, 220))
     s.vss((60, 220))
-    rf = s.res('RF', 60, -10, 10, 0.4)
+    # the kit's rppd is at least 0.5 um long (Rppd.a), so its width sets the 17 Ohm
+    rf = s.res('RF', 60, -10, 11.5, 0.5)
     s.wire('tb', rf['m'], (60, 80))
     s.wire('tbias', rf['p'], (60, -100), (-60, -100))
     s.text(-60, 610, 'pad 0.12 pF: with Cbe and 5 pF in series it tunes the 5 nH of ind_rid to 2f0, the worst\n'

@@ -21,6 +21,17 @@ variants = [
     ("svaricap", "SVaricap", {"w": "9.74u", "l": "0.8u", "Nx": 10}),
 ]
 
+tail_variants = [
+    ("npn_nx5", "npn13G2", {"Nx": 5}),
+    ("cmim_73p0", "cmim", {"w": "73u", "l": "73u"}),
+    ("cmim_57p7", "cmim", {"w": "57.7u", "l": "57.7u"}),
+    ("cmim_9p0", "cmim", {"w": "9u", "l": "9u"}),
+    ("rppd_ballast", "rppd", {"w": "47u", "l": "3.21u", "b": 0}),
+    ("rppd_filter", "rppd", {"w": "11.5u", "l": "0.5u", "b": 0}),
+]
+
+blocks = {"vco_core": variants, "tail_rid": tail_variants}
+
 
 def cmim_side(um):
     return "cmim_" + ("%g" % um).replace(".", "p")
@@ -43,14 +54,22 @@ def write(name, pcell, params, folder):
 
 
 def main():
-    folder = sys.argv[1] if len(sys.argv) > 1 else "build/layout"
+    arguments = sys.argv[1:]
+    block = "vco_core"
+    if "--block" in arguments:
+        at = arguments.index("--block")
+        block = arguments[at + 1]
+        del arguments[at:at + 2]
+    if block not in blocks:
+        sys.exit("pcells: no variants for block %s" % block)
+    folder = arguments[0] if arguments else "build/layout"
     os.makedirs(folder, exist_ok=True)
     extra = []
     # the trim cap side is a parameter of the drawing script
-    for side in sys.argv[2:]:
+    for side in arguments[1:]:
         value = float(side)
         extra.append((cmim_side(value), "cmim", {"w": "%gu" % value, "l": "%gu" % value}))
-    for name, pcell, params in variants + extra:
+    for name, pcell, params in blocks[block] + extra:
         write(name, pcell, params, folder)
 
 

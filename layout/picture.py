@@ -1,4 +1,4 @@
-# generates doc/vco_core_layout.png, the picture of the drawn core, from build/gds/vco_core.gds
+# generates the picture of a drawn block (doc/vco_core_layout.png, say) from its GDS
 import os
 import struct
 import sys
