@@ -50,7 +50,7 @@ clean:
 # device breaks gds write, and the own extracted netlist is rebuilt from it every time
 MAGICRC := $(PDK_ROOT)/$(PDK)/libs.tech/magic/ihp-sg13g2.magicrc
 LAYOUT_PYTHON ?= $(PYTHON_EXE)
-DRAWN := vco_core
+DRAWN := vco_core cml_buf
 # blocks with a varicap are simulated from the project's own extraction, the rest from signoff's
 OWN_EXTRACTION := vco_core
 RF_NETS_vco_core := cp cn
@@ -73,6 +73,16 @@ rules: setup layout
 
 picture: setup layout
 	$(PYTHON) layout/picture.py build/gds/vco_core.gds vco_core doc/vco_core_layout.png
+
+.PHONY: rules-cml_buf picture-cml_buf
+rules: rules-cml_buf
+picture: picture-cml_buf
+
+rules-cml_buf: setup layout
+	$(PYTHON) layout/rules.py build/gds/cml_buf.gds cml_buf
+
+picture-cml_buf: setup layout
+	$(PYTHON) layout/picture.py build/gds/cml_buf.gds cml_buf doc/cml_buf_layout.png
 
 # datasheet sweeps and plots, outside CI; the startup bench runs at tt alone (about 10 CPU-minutes)
 # phase noise of every bias code at every corner, outside CI: writes doc/pn_sweep_results.rst
