@@ -70,18 +70,10 @@ $(DRAWN:%=layout-%): layout-%: netlists
 .PHONY: rules picture
 rules: setup layout
 	$(PYTHON) layout/rules.py build/gds/vco_core.gds vco_core
+	$(PYTHON) layout/rules.py build/gds/cml_buf.gds cml_buf
 
 picture: setup layout
 	$(PYTHON) layout/picture.py build/gds/vco_core.gds vco_core doc/vco_core_layout.png
-
-.PHONY: rules-cml_buf picture-cml_buf
-rules: rules-cml_buf
-picture: picture-cml_buf
-
-rules-cml_buf: setup layout
-	$(PYTHON) layout/rules.py build/gds/cml_buf.gds cml_buf
-
-picture-cml_buf: setup layout
 	$(PYTHON) layout/picture.py build/gds/cml_buf.gds cml_buf doc/cml_buf_layout.png
 
 # datasheet sweeps and plots, outside CI; the startup bench runs at tt alone (about 10 CPU-minutes)

@@ -1,6 +1,6 @@
 set root [file dirname [file dirname [file normalize [info script]]]]
 set pcells $root/build/layout/pcells_cml_buf
-exec $::env(PYTHON_EXE) $root/layout/pcells.py $pcells cml_buf
+exec $::env(PYTHON_EXE) $root/layout/pcells.py --block cml_buf $pcells
 
 drc off
 undo disable

@@ -21,16 +21,15 @@ variants = [
     ("svaricap", "SVaricap", {"w": "9.74u", "l": "0.8u", "Nx": 10}),
 ]
 
-# devices of the other drawn blocks, each set written to a folder of its own
-block_variants = {
-    "cml_buf": [
-        ("npn_nx1", "npn13G2", {"Nx": 1}),
-        ("npn_nx10", "npn13G2", {"Nx": 10}),
-        ("cmim_3p1", "cmim", {"w": "3.1u", "l": "3.1u"}),
-        ("rppd_38p6", "rppd", {"w": "0.5u", "l": "38.6u", "b": 0}),
-        ("rppd_w2_4p36", "rppd", {"w": "2u", "l": "4.36u", "b": 0}),
-    ],
-}
+cml_buf_variants = [
+    ("npn_nx1", "npn13G2", {"Nx": 1}),
+    ("npn_nx10", "npn13G2", {"Nx": 10}),
+    ("cmim_3p1", "cmim", {"w": "3.1u", "l": "3.1u"}),
+    ("rppd_38p6", "rppd", {"w": "0.5u", "l": "38.6u", "b": 0}),
+    ("rppd_w2_4p36", "rppd", {"w": "2u", "l": "4.36u", "b": 0}),
+]
+
+blocks = {"vco_core": variants, "cml_buf": cml_buf_variants}
 
 
 def cmim_side(um):
@@ -54,18 +53,22 @@ def write(name, pcell, params, folder):
 
 
 def main():
-    folder = sys.argv[1] if len(sys.argv) > 1 else "build/layout"
+    arguments = sys.argv[1:]
+    block = "vco_core"
+    if "--block" in arguments:
+        at = arguments.index("--block")
+        block = arguments[at + 1]
+        del arguments[at:at + 2]
+    if block not in blocks:
+        sys.exit("pcells: no variants for block %s" % block)
+    folder = arguments[0] if arguments else "build/layout"
     os.makedirs(folder, exist_ok=True)
-    if sys.argv[2:3] and sys.argv[2] in block_variants:
-        for name, pcell, params in block_variants[sys.argv[2]]:
-            write(name, pcell, params, folder)
-        return
     extra = []
     # the trim cap side is a parameter of the drawing script
-    for side in sys.argv[2:]:
+    for side in arguments[1:]:
         value = float(side)
         extra.append((cmim_side(value), "cmim", {"w": "%gu" % value, "l": "%gu" % value}))
-    for name, pcell, params in variants + extra:
+    for name, pcell, params in blocks[block] + extra:
         write(name, pcell, params, folder)
 
 
