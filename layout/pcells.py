@@ -30,7 +30,15 @@ tail_variants = [
     ("rppd_filter", "rppd", {"w": "11.5u", "l": "0.5u", "b": 0}),
 ]
 
-blocks = {"vco_core": variants, "tail_rid": tail_variants}
+cml_buf_variants = [
+    ("npn_nx1", "npn13G2", {"Nx": 1}),
+    ("npn_nx10", "npn13G2", {"Nx": 10}),
+    ("cmim_3p1", "cmim", {"w": "3.1u", "l": "3.1u"}),
+    ("rppd_38p6", "rppd", {"w": "0.5u", "l": "38.6u", "b": 0}),
+    ("rppd_w2_4p36", "rppd", {"w": "2u", "l": "4.36u", "b": 0}),
+]
+
+blocks = {"vco_core": variants, "tail_rid": tail_variants, "cml_buf": cml_buf_variants}
 
 
 def cmim_side(um):
