@@ -55,7 +55,10 @@ DRAWN := vco_core tail_rid cml_buf
 OWN_EXTRACTION := vco_core
 RF_NETS_vco_core := cp cn
 
+# the kit's PCell library writes and deletes one fixed file under /tmp as it loads, so two
+# blocks built at once break each other
 .PHONY: layout $(DRAWN:%=layout-%)
+.NOTPARALLEL: layout
 layout: $(DRAWN:%=layout-%)
 
 $(DRAWN:%=layout-%): layout-%: netlists
@@ -72,6 +75,10 @@ rules: setup layout
 	$(PYTHON) layout/rules.py build/gds/vco_core.gds vco_core
 	$(PYTHON) layout/rules.py build/gds/tail_rid.gds tail_rid
 	$(PYTHON) layout/rules.py build/gds/cml_buf.gds cml_buf
+	signoff extract signoff/tail_rid.toml tail_rid
+	$(PYTHON) layout/added_cap.py build/extracted/tail_rid.spice c le tb
+	signoff extract signoff/cml_buf.toml cml_buf
+	$(PYTHON) layout/added_cap.py build/extracted/cml_buf.spice inp inn outp outn
 
 picture: setup layout
 	$(PYTHON) layout/picture.py build/gds/vco_core.gds vco_core doc/vco_core_layout.png

@@ -82,7 +82,9 @@ def windows(columns, expected):
 def switch(folder):
     """A wake in the low target, then hi from 0 to 1."""
     found = windows(read_columns(folder / "reg_switch.dat", SWITCH), [("en", "vcc"), ("hi", "vdd_d")])
-    print(f"t_wake_low_ns = {found['en']['t'] * 1e9:.3f}")
+    print(f"t_ready_ns = {found['en']['t'] * 1e9:.3f}")
+    print(f"wake_changes = {found['en']['changes']}")
+    print(f"wake_ready_rises = {found['en']['rises']}")
     print(f"t_reswitch_ns = {found['hi']['t'] * 1e9:.3f}")
     print(f"changes_after_ready = {sum(window['changes'] for window in found.values())}")
     print(f"ready_rises = {max(window['rises'] for window in found.values())}")

@@ -201,27 +201,25 @@ def amp_cmp(path):
         mos('nmos', 'MNB', 'rb', 'en', 'vss', 'vss', 1),
         mos('pmos', 'MPBU', 'pb', 'en', 'vcc', 'vcc', 1),
         mos('pmos', 'MPT', 'ptail', 'pb', 'vcc', 'vcc', 4, 2, 2),
-        ('RLV', 'res', ('pv', 'vss'), (1, PREAMP['load'])),
-        ('RLT', 'res', ('pt', 'vss'), (1, PREAMP['load'])),
+        ('RLV', 'res', ('pv', 'vss'), (0.5, PREAMP['load'])),
+        ('RLT', 'res', ('pt', 'vss'), (0.5, PREAMP['load'])),
     ]
     inputs = []
     for tag, gate, threshold in (('A', 'ga', 'th_alive'), ('L', 'gl', 'th_low'), ('H', 's1_b', 'th_high')):
         t = tag.lower()
         inputs += [
             mos('pmos', f'MSV{tag}', f'sv{t}', gate, 'ptail', 'ptail', 4),
-            mos('pmos', f'MIV{tag}', 'cv', 'vdet', f'sv{t}', 'ptail', 8, 2, 2),
+            mos('pmos', f'MIV{tag}', 'cv', 'vdet', f'sv{t}', 'ptail', 16, 1, 2),
             mos('pmos', f'MST{tag}', f'st{t}', gate, 'ptail', 'ptail', 4),
-            mos('pmos', f'MIT{tag}', 'ct', threshold, f'st{t}', 'ptail', 8, 2, 2),
+            mos('pmos', f'MIT{tag}', 'ct', threshold, f'st{t}', 'ptail', 16, 1, 2),
         ]
     inputs += [mos('pmos', 'MCV', 'pv', 'vss', 'cv', 'cv', 4), mos('pmos', 'MCT', 'pt', 'vss', 'ct', 'ct', 4)]
     latch = [
-        mos('pmos', 'MT', 'tail', 'rst', 'vcc', 'vcc', 4),
-        mos('pmos', 'MLI1', 'dp', 'pt', 'tail', 'tail', 4, 1),
-        mos('pmos', 'MLI2', 'dn', 'pv', 'tail', 'tail', 4, 1),
-        mos('pmos', 'MLP1', 'op', 'on', 'dp', 'vcc', 2), mos('pmos', 'MLP2', 'on', 'op', 'dn', 'vcc', 2),
+        mos('pmos', 'MT', 'tail', 'rst', 'vcc', 'vcc', 1, 0.6),
+        mos('pmos', 'MLI1', 'op', 'pt', 'tail', 'tail', 4),
+        mos('pmos', 'MLI2', 'on', 'pv', 'tail', 'tail', 4),
         mos('nmos', 'MLN1', 'op', 'on', 'vss', 'vss', 1), mos('nmos', 'MLN2', 'on', 'op', 'vss', 'vss', 1),
         mos('nmos', 'MRP', 'op', 'rst', 'vss', 'vss', 1), mos('nmos', 'MRN', 'on', 'rst', 'vss', 'vss', 1),
-        mos('nmos', 'MRDP', 'dp', 'rst', 'vss', 'vss', 1), mos('nmos', 'MRDN', 'dn', 'rst', 'vss', 'vss', 1),
     ]
     hold = [
         mos('pmos', 'MQ1', 'q1', 'op', 'vcc', 'vcc', 3), mos('pmos', 'MQ2', 'q2', 'en_b', 'q1', 'vcc', 3),
@@ -234,11 +232,15 @@ def amp_cmp(path):
         (control, 'rst is low, and the latch evaluates, while clk is low and en is high'),
         (select, 'a low gate selects a pair: sel1 picks high (its gate is s1_b), else sel0 picks low, else alive'),
         (bias, 'preamplifier bias: pb ratio (vcc - V_SG) / RB, so the rppd spread cancels in the load drop.\n'
-               'en low opens MNB and lifts pb, which stops the tail'),
+               'en low opens MNB and lifts pb, which stops the tail. Loads of 0.5 um rppd, as RB: the 1 um x 230 um\n'
+               'loads held about 45 fF, so each decision\'s kick-back outlived the next compare'),
         (inputs, 'preamplifier: one pair a threshold, each behind its own switch, so no analog pass gate carries\n'
-                 'a threshold near 0.3 V. 8 um x 2 um inputs for offset; wells on the tail against body effect'),
+                 'a threshold near 0.3 V. 16 um x 1 um inputs: the gate area of 8 x 2 for offset at twice the gain.\n'
+                 'wells on the tail against body effect'),
         (latch, 'PMOS-input latch on the preamplifier outputs, so its kick-back never reaches vdet, whose source\n'
-                'is 25 kOhm. Outputs rest low in reset, the side with the lower gate wins'),
+                'is 25 kOhm. Outputs rest low in reset, the side with the lower gate wins. The inputs drive the NMOS\n'
+                'pair straight: a PMOS cross pair above them sat below threshold at 1.35 V and -20 C and took\n'
+                '10 ns to resolve. MT limits the current that flows while the latch holds'),
         (hold, 'NOR latch holds dec while the comparator resets; en low clears it. Its two halves load op and on\n'
                'alike (3 um PMOS, 0.5 um NMOS), because 2 um on one side biased every decision toward dec = 1'),
     ])
@@ -274,10 +276,10 @@ def code_sel(path):
 
 
 # preamplifier rppd lengths in um: bias (0.5 um wide) and each load (1 um wide)
-PREAMP = {'bias': 300, 'load': 230}
+PREAMP = {'bias': 300, 'load': 200}
 
 # replica string in um of 2 um rppd: the shift and the threshold segments from the replica emitter down
-LENGTHS = {'shift': 170, 'high': 122.6, 'low': 16.4, 'alive': 19.5, 'floor': 11.5}
+LENGTHS = {'shift': 170, 'high': 128.7, 'low': 14.9, 'alive': 14.9, 'floor': 11.5}
 
 here = Path(__file__).resolve().parent
 amp_det(here / 'amp_det.sch')

@@ -31,13 +31,18 @@ CROSSINGS = [
 HOT = ("ss_1v35_hot", "ss_1v65_hot", "ff_1v35_hot", "ff_1v65_hot")
 
 # block, configuration, bench, iref scale where the bench's rows bind, crossings (None: all).
-# The startup bench costs about 10 CPU-minutes a run, so it runs where the loop gain is least.
+# The startup bench costs about 10 CPU-minutes a run, so it runs where the loop gain is least. The
+# regulated benches run at -5 %, where the wake and the search are slowest.
 BENCHES = [
     ("vco_core", "vco_core", "core", 1.0, None),
     ("vco_core", "vco", "stress", 1.05, None),
     ("tail_rid, bias_dac", "vco", "tail_noise", 1.0, None),
     ("bias_dac", "vco", "startup", 0.95, HOT),
     ("cml_buf", "vco", "osc", 0.95, None),
+    ("amp_det, amp_cmp", "vco", "detector", 1.0, None),
+    ("level_up, level_dn", "vco", "levels", 1.0, None),
+    ("regulated mode", "vco", "reg_wake", 0.95, None),
+    ("regulated mode", "vco", "reg_switch", 0.95, None),
 ]
 
 VERDICT = re.compile(r"^row (\S+), ([^:]+): .* at (.+)$")

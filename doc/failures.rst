@@ -234,21 +234,39 @@ Detector too slow for its budget
    rather than the settling. The detector takes 47 uA against 60.
 
 Targets above the weakest swing at slow
-   The detector bench at slow (ss, 1.35 V, -20 C) puts the low target at 265 mV and the high target
+   The detector bench at slow (ss, 1.35 V, -20 C) put the low target at 265 mV and the high target
    at 360 mV of swing, about 12 % above tt (235 and 328 mV) and above the 255 and 344 mV that the
    windows' top codes give at the weakest case. Each threshold's drop is the replica current times
-   rppd, which is 10 % high at slow, and the detector's sinks sit at vdet = 0.18 V there, near the
-   edge of saturation. Twice the sink width moved the thresholds by 4 % only, in a ramp deck of the
-   detector alone. Not yet mended (signoff/pending); the weakest case then holds the window's top
-   code with ready high, as the controller intends for a weak tank.
+   rppd, which is 10 % high at wcs, while the tank's swing does not follow rppd, so the spread can't
+   be taken out by a ratio. Twice the sink width moved the thresholds by 4 % only. The targets were
+   then set lower, so that the highest of them (slow) stays under the weakest swing. The replica
+   string is now 128.7, 14.9, 14.9 and 11.5 um, which gives 210 and 296 mV at tt, 209 and 291 mV at
+   fast, 234 and 322 mV at ss, 1.35 V, 85 C with iref 5 % low, and the slow figures of the results
+   table. A first step to 127.7, 14.3 and 16.5 um left the low target at 247 mV at slow. At tt the
+   low target now holds code 3 in place of 4, and the high target still holds code 5.
 
 Comparator delay at slow
-   At the least overdrive of the detector bench's ramps, the clock's falling edge to dec takes
-   13.7 ns at slow against 12 ns (6.2 ns at tt, 4.2 ns at fast). The ramps step the swing by 4.5
-   to 7.2 mV a clock period, so the overdrive at the first decision above a threshold is a few mV
-   at most; why the latch is slowest at slow has not been studied further. The controller reads dec half a period (15.6 ns) after the edge, so the
-   read still follows the decision, but without the margin that the row asks. Not yet mended and
-   no attempt recorded (signoff/pending).
+   At the least overdrive of the detector bench's ramps, the clock's falling edge to dec took
+   13.7 ns at slow against 12 ns (6.2 ns at tt). A comparator deck with vdet held a fixed overdrive
+   from th_low showed why: with 0.3 mV of overdrive the latch took 10.4 ns to resolve at slow and
+   4.0 ns at tt, and 2 mV took 7.6 and 3.5 ns, a regeneration time constant of about 1.4 ns
+   against 0.24 ns. The PMOS cross pair
+   sat above the PMOS inputs and the tail, and at 1.35 V and -20 C its V_SG stayed under the hv
+   threshold, so it regenerated below threshold. The preamplifier's gain was also 1.0, because its
+   8 um x 2 um inputs gave little transconductance at about 2 uA a side. Three changes were tried, in this order:
+
+   1. 16 um x 1 um preamplifier inputs (the same gate area), 400 um loads, latch inputs of 0.45 um
+      and twice the latch tail: 7.8 ns at 2 mV but 12.6 ns at 0.3 mV at slow.
+   2. Twice the width of every latch device: 7.6 to 8.1 ns at 2 mV, because the capacitance grew
+      with the drive.
+   3. The PMOS cross pair and its reset devices taken out, so that the inputs drive the NMOS cross
+      pair straight: 1.7 ns to resolve at slow, but the first run decided wrong. The 1 um x 400 um
+      loads held about 45 fF, so each decision's kick-back was still 2 to 5 mV on the preamplifier's
+      outputs at the next compare. Loads of 0.5 um x 200 um (the bias resistor's width) cut that
+      capacitance to about a quarter, and the decisions were then right: 4.0 ns at 0.3 mV at slow,
+      2.9 ns at tt. The inputs now stay on while the latch holds, which drew 33 uA more at fast, so
+      the latch tail is 1 um x 0.6 um (5.7 ns at 0.5 mV at slow). The detector bench then gives the results table's figures
+      (cmp_delay 4.3 ns at tt, 3.7 ns at fast, 7.1 ns at ss, 1.35 V, 85 C with iref 5 % low).
 
 Operating point of the detector bench at slow
    At ss, 1.35 V, -20 C, ngspice found no operating point for the detector and comparator: gmin and
@@ -301,14 +319,26 @@ CI time with the regulated benches
    a worker a corner.
 
    The wake benches end where their measurement allows. wake_stress ends 50 ns after its ready,
-   well after its V_BC peak at about 95 ns. The start-up runs end at 250 ns and the regulated wakes
-   at 390 ns, which still measure a response of 225 and 365 ns against 140 and 312 ns at the
-   slowest crossing. The switch benches change hi or band 340 ns after en (120 and 56 ns after the
+   well after its V_BC peak at about 95 ns. The regulated wake ends at 390 ns, which still measures a response
+   of 365 ns against 312 ns at the slowest crossing. The switch benches change hi or band 340 ns after en (120 and 56 ns after the
    wake's ready at tt) and leave 380 ns after it, which measures a response of up to 360 ns against
    about 296 ns at tt. A response beyond what a bench can measure fails it rather than passing.
    .ci/run runs the configurations side by side. Before the cuts to the wake and switch runs, the
    model's swing and the stress window, a fresh clone took 1813 s and 200 CPU-minutes; with them it
    took 1591 s and 175 CPU-minutes on 8 cores.
+
+   Running the switch benches at every corner, with a mismatch bench of the detector and the
+   comparator and the two drawn blocks' own configurations, would have added about 50
+   CPU-minutes. reg_switch now wakes from noise from the enable edge exactly as reg_wake does, so
+   its first window gives t_ready, wake_changes and wake_ready_rises at the three corners, and
+   reg_wake runs at the weakest crossing alone. The detector bench's ramps span the thresholds'
+   spread over the corners and the weakest crossing (1376 ns in place of 1940 ns, at the same
+   ramp rates). The start-up runs end at 210 ns, which measures a response of up to 185 ns. A
+   longer step was no help: reg_switch and reg_band at tt with a 30 ps step took as many time
+   points (42 290 against 43 145) and as long as with 20 ps, with the same figures to 0.01 ns,
+   because the truncation error, not the step limit, sets the step. A looser trtol of 20 and a
+   reltol of 1e-3 in the mismatch bench cut its time by a third, but moved its low threshold by
+   2.5 mV and lost the high one, and were not taken.
 
 Layout
 ------

@@ -13,14 +13,11 @@ xdet vcc vss cp cn iref en vdet th_alive th_low th_high amp_det
 * the bias code: the controller's with reg high, the bias pins' with reg low
 xsel vcc vss reg_h bias0 bias1 bias2 rcode0 rcode1 rcode2 code0 code1 code2 code_sel
 
-* estimated loads of the wiring between blocks, which is not drawn; the core's own
-* wiring comes with its extracted netlist
+* estimated loads of the wiring between blocks, which is not drawn; the drawn blocks' own wiring
+* comes with their extracted netlists. The core and the tail abut on e, the rid inductor sits on
+* the tail's le pad, and the buffer's outputs are the macro's pins
 cwire_cp cp vss 5f
 cwire_cn cn vss 5f
-cwire_e e vss 8f
-cwire_le le vss 8f
-cwire_outp outp vss 10f
-cwire_outn outn vss 10f
 cwire_vdet vdet vss 4f
 cwire_alive th_alive vss 4f
 cwire_low th_low vss 4f

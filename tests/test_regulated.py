@@ -217,9 +217,10 @@ def test_switch_post_times_the_hi_change(tmp_path, wake_ready, hi_ready):
     result = run_post(tmp_path, "switch")
     assert result.returncode == 0, result.stderr
     found = figures(result.stdout)
-    assert found["t_wake_low_ns"] == pytest.approx(wake_ready * 1e9, abs=0.5)
+    assert found["t_ready_ns"] == pytest.approx(wake_ready * 1e9, abs=0.5)
     assert found["t_reswitch_ns"] == pytest.approx(hi_ready * 1e9, abs=0.5)
     assert found["changes_after_ready"] == 0
+    assert (found["wake_changes"], found["wake_ready_rises"]) == (0, 1)
     assert (found["code_low"], found["code_high"]) == (2, 5)
     assert found["idd_reg_low_ma"] == pytest.approx(2.0)
     assert found["idd_reg_high_ma"] == pytest.approx(2.5)
@@ -229,7 +230,16 @@ def test_switch_post_counts_a_late_change(tmp_path):
     switch_file(tmp_path / "reg_switch.dat", 100e-9, 100e-9, late_change=500e-9)
     found = figures(run_post(tmp_path, "switch").stdout)
     assert found["changes_after_ready"] == 1
+    assert found["wake_changes"] == 0
     assert found["code_high"] == 4
+
+
+def test_switch_post_counts_a_change_in_the_wake(tmp_path):
+    switch_file(tmp_path / "reg_switch.dat", 100e-9, 100e-9, late_change=250e-9)
+    found = figures(run_post(tmp_path, "switch").stdout)
+    assert found["wake_changes"] == 1
+    assert found["changes_after_ready"] == 1
+    assert found["code_low"] == 4
 
 
 def test_switch_post_needs_every_change(tmp_path):
