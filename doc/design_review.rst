@@ -221,13 +221,18 @@ test that covers it.
      - serious
      - Codes 0 and 1 are never tried, and hi selects a window of four codes searched in two trials
        (rtl/amp_ctrl.sv).
-     - logic/amp_ctrl_tb.sv bounds the time to ready in clock cycles; reg_wake (rows t_ready at
-       every corner and t_ready_slow_hot_iref_low at ss, 1.35 V, 85 C, iref -5 %).
+     - logic/amp_ctrl_tb.sv bounds the time to ready in clock cycles; reg_switch's wake window
+       (row t_ready at every corner) and reg_wake (t_ready_slow_hot_iref_low at ss, 1.35 V, 85 C,
+       iref -5 %).
    * - DR21
      - A ready that waits for the target stays low on a healthy but weak tank.
      - serious
      - ready rests on the alive floor; a weak tank holds the window's top code with ready high.
-     - logic/amp_ctrl_tb.sv cases of a weak and a dead tank.
+       Each target lies below the swing that its window's top code gives at the weakest case, at
+       every corner.
+     - logic/amp_ctrl_tb.sv cases of a weak and a dead tank; rows th_low_below_weakest and
+       th_high_below_weakest (detector bench, every corner); th_error_low and th_error_high
+       (det_match, 10 mismatch samples at tt), which are unmet and listed in signoff/pending.
    * - DR22
      - ready could stay high after a hi or band change, or at the next en with the clock stopped.
      - serious
@@ -243,7 +248,8 @@ test that covers it.
        on the fixed-mode view, and wake_stress in the regulated high target on the whole macro with
        the controller's RTL.
      - rows vbc_wake and vbc_wake_fixed; t_ready, wake_changes, t_reswitch, t_reswitch_band,
-       switch_changes and band_switch_changes.
+       switch_changes and band_switch_changes, every one at the three corners, reg_switch's first
+       window standing for reg_wake there.
    * - DR24
      - The detector's load on the tank had no budget.
      - moderate
@@ -251,7 +257,8 @@ test that covers it.
        near 2 to 4 MOhm and 2.6 fF at every corner, with en high and low. The detector stays on the
        tank in the fixed mode, so every fixed-mode bench carries it.
      - rows det_load_r and det_load_c (detector bench, at 0.2 and 0.35 V and with en low, every
-       corner); the fixed-mode rows run with the detector attached.
+       corner); the fixed-mode rows run with the detector attached, and doc/crossings.rst gives
+       the low-mode prescaler drive at ss, 1.35 V, 85 C, iref -5 % with it.
    * - DR25
      - Time to ready was one period over the budget at the weakest case: each trial takes two
        periods, and the settle step took two more, so en 21.9 ns after a rising edge with 150 ns of

@@ -268,6 +268,30 @@ Comparator delay at slow
       the latch tail is 1 um x 0.6 um (5.7 ns at 0.5 mV at slow). The detector bench then gives the results table's figures
       (cmp_delay 4.3 ns at tt, 3.7 ns at fast, 7.1 ns at ss, 1.35 V, 85 C with iref 5 % low).
 
+Threshold error with mismatch
+   The mismatch bench (det_match, 10 samples at tt) put the low or the high target more than a
+   quarter of a code step (13 mV of swing) from the target as designed in four samples of ten,
+   and 0.02 to 0.23 step in the others. A DC run of the detector alone at zero swing, with the same
+   samples, gave the offset of vdet against the thresholds a spread of 5.2 mV (one standard
+   deviation), about 0.26 step once referred to the swing through the detector's gain of 0.38,
+   while the comparator's share was not separated. Three changes were tried in that DC run:
+
+   1. Sinks MD and MR of 24 um x 4 um in place of 12 um x 2 um (four times the area at the same
+      W/L): 3.5 mV. Their current mismatch acts through the 0.4 V level shift, so 1 % of it is
+      4 mV at vdet.
+   2. Sinks of 96 um x 16 um: 2.7 mV. Ideal sinks left 3.2 mV, and twice the width of every rppd
+      of the shift and the string changed nothing. What is left is the followers against the
+      replica: the kit's npn13G2 draws each instance's emitter area with 10 % sigma whatever its
+      Nx, so Nx 2 followers and replica devices gave 3.54 mV against 3.54 mV.
+   3. Sinks of 48 um x 8 um: 2.9 mV.
+
+   A quarter step with ten samples needs about 1.6 mV at vdet in all, comparator included. That
+   asks for four follower and replica instances a device (half the spread, and four times the
+   2.3 fF on the tank, inside its 15 fF) and sinks of at least sixteen times the area. By estimate
+   their gate, about 1 pF, would take the 6.25 uA bias some 100 ns to charge at wake-up, against
+   about 10 ns now, so the bias also needs a start-up boost. Not done in this pass
+   (signoff/pending).
+
 Operating point of the detector bench at slow
    At ss, 1.35 V, -20 C, ngspice found no operating point for the detector and comparator: gmin and
    source stepping both failed. The regulated decks and the detector bench set rshunt = 1 TOhm,
