@@ -7,8 +7,7 @@ from regulated import changes_between, clock_to_code, code_at, crossings, decode
     response
 
 WAKE = ["vdiff", "en", "ready", "code0", "code1", "code2", "vcc", "vdd_d"]
-SWITCH = ["vdiff", "en", "hi", "ready", "code0", "code1", "code2", "vcc", "vdd_d", "ivcc"]
-BAND = ["vdiff", "en", "band0", "ready", "code0", "code1", "code2", "vcc", "vdd_d", "ivcc"]
+SWITCH = ["vdiff", "en", "hi", "band0", "ready", "code0", "code1", "code2", "vcc", "vdd_d", "ivcc"]
 CLOCK_CODE = ["clk", "code_d0", "code_d1", "code_d2", "vdd_d"]
 IDD_WINDOW_S = 20e-9
 
@@ -80,37 +79,30 @@ def windows(columns, expected):
 
 
 def switch(folder):
-    """A wake in the low target, then hi from 0 to 1."""
-    found = windows(read_columns(folder / "reg_switch.dat", SWITCH), [("en", "vcc"), ("hi", "vdd_d")])
+    """A wake in the low target, then hi from 0 to 1, then one band change in the high target."""
+    found = windows(read_columns(folder / "reg_switch.dat", SWITCH),
+                    [("en", "vcc"), ("hi", "vdd_d"), ("band0", "vcc")])
     print(f"t_ready_ns = {found['en']['t'] * 1e9:.3f}")
     print(f"wake_changes = {found['en']['changes']}")
     print(f"wake_ready_rises = {found['en']['rises']}")
     print(f"t_reswitch_ns = {found['hi']['t'] * 1e9:.3f}")
-    print(f"changes_after_ready = {sum(window['changes'] for window in found.values())}")
-    print(f"ready_rises = {max(window['rises'] for window in found.values())}")
+    print(f"t_reswitch_band_ns = {found['band0']['t'] * 1e9:.3f}")
+    print(f"changes_after_ready = {found['en']['changes'] + found['hi']['changes']}")
+    print(f"band_changes = {found['band0']['changes']}")
+    print(f"ready_rises = {max(found['en']['rises'], found['hi']['rises'])}")
+    print(f"band_ready_rises = {found['band0']['rises']}")
     print(f"code_low = {found['en']['code']}")
     print(f"code_high = {found['hi']['code']}")
+    print(f"code_band6 = {found['band0']['code']}")
     print(f"idd_reg_low_ma = {found['en']['idd']:.4f}")
     print(f"idd_reg_high_ma = {found['hi']['idd']:.4f}")
     print_clock_to_code(folder)
 
 
-def band(folder):
-    """A wake in the high target, then one band change."""
-    found = windows(read_columns(folder / "reg_band.dat", BAND), [("en", "vcc"), ("band0", "vcc")])
-    print(f"t_wake_high_ns = {found['en']['t'] * 1e9:.3f}")
-    print(f"t_reswitch_ns = {found['band0']['t'] * 1e9:.3f}")
-    print(f"changes_after_ready = {sum(window['changes'] for window in found.values())}")
-    print(f"ready_rises = {max(window['rises'] for window in found.values())}")
-    print(f"code_band7 = {found['en']['code']}")
-    print(f"code_band6 = {found['band0']['code']}")
-    print_clock_to_code(folder)
-
-
 def main():
-    modes = {"wake": wake, "switch": switch, "band": band}
+    modes = {"wake": wake, "switch": switch}
     if len(sys.argv) != 2 or sys.argv[1] not in modes:
-        raise MeasureError("usage: reg_post.py wake|switch|band")
+        raise MeasureError("usage: reg_post.py wake|switch")
     modes[sys.argv[1]](run_dir())
 
 

@@ -1,15 +1,15 @@
 * reg_switch: regulated wake from the enable edge in the low target, as reg_wake, then hi from 0 to 1
-* once held, band 7, vtune 0.2 V; the band change runs beside it in reg_band
+* once held, then band 7 to 6 in the high target once held again, vtune 0.2 V
 .include ../spice/vco.spice
 .include drive.spice
 .include reg_pins.spice
 .include fixtures.spice
 
-* the wake is reg_wake's up to the change, so its figures stand for reg_wake's at the corners.
-* The change comes 340 ns after en, over 100 ns after the wake's ready at tt, and leaves 380 ns,
-* enough to measure a response up to 360 ns with 20 ns held after it
+* the wake is reg_wake's up to the hi change, so its figures stand for reg_wake's at the corners.
+* hi rises 340 ns after en, 60 ns after the wake's ready at tt, and the band steps 300 ns later;
+* each window measures a response up to 280 ns with 20 ns held after it
 .param band=7 code=0 vt=0.2 noise_density=0 regulated=1 high_target=0 clocked=1
-.param high_step=1 high_step_time=345n
+.param high_step=1 high_step_time=345n band_step=-1 band_step_time=645n
 ven en_drive 0 pulse(0 {vdd} 5n 100p 100p 1 2)
 iac cp cn dc 0 ac 1
 .include tank_noise.spice
@@ -45,11 +45,11 @@ reset
 foreach n 1 2 3 4 5 6
   altermod xvco.xcore.xcvar$n:dsubw tlevc=1
 end
-save v(cp) v(cn) v(en) v(hi) v(ready) v(xvco.code0) v(xvco.code1) v(xvco.code2)
+save v(cp) v(cn) v(en) v(hi) v(band0) v(ready) v(xvco.code0) v(xvco.code1) v(xvco.code2)
 + v(vcc) v(vdd_d) i(vvcc) v(clk) v(xvco.code_d0) v(xvco.code_d1) v(xvco.code_d2)
-tran 20p 725n 0 20p
+tran 20p 945n 0 20p
 let vdiff = v(cp) - v(cn)
-wrdata reg_switch.dat vdiff v(en) v(hi) v(ready) v(xvco.code0) v(xvco.code1) v(xvco.code2)
+wrdata reg_switch.dat vdiff v(en) v(hi) v(band0) v(ready) v(xvco.code0) v(xvco.code1) v(xvco.code2)
 + v(vcc) v(vdd_d) i(vvcc)
 wrdata clock_code.dat v(clk) v(xvco.code_d0) v(xvco.code_d1) v(xvco.code_d2) v(vdd_d)
 .endc

@@ -47,7 +47,7 @@ foreach n 1 2 3 4 5 6
 end
 save v(cp) v(cn) v(en) v(ready) v(xvco.code0) v(xvco.code1) v(xvco.code2) v(vcc) v(vdd_d) v(clk)
 + v(xvco.code_d0) v(xvco.code_d1) v(xvco.code_d2)
-tran 20p 390n 0 20p
+tran 20p 365n 0 20p
 let vdiff = v(cp) - v(cn)
 wrdata clock_code.dat v(clk) v(xvco.code_d0) v(xvco.code_d1) v(xvco.code_d2) v(vdd_d)
 wrdata reg_wake.dat vdiff v(en) v(ready) v(xvco.code0) v(xvco.code1) v(xvco.code2) v(vcc) v(vdd_d)

@@ -45,7 +45,7 @@ foreach band 7 0
     altermod xvco.xcore.xcvar$n:dsubw tlevc=1
   end
   save v(cp) v(cn) v(en)
-  tran 20p 210n 0 20p
+  tran 20p 190n 0 20p
   let vdiff = v(cp) - v(cn)
   wrdata startup_b{$band}.dat vdiff v(en)
   destroy all

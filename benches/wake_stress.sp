@@ -44,16 +44,16 @@ foreach n 1 2 3 4 5 6
   altermod xvco.xcore.xcvar$n:dsubw tlevc=1
 end
 save v(cp) v(cn) v(xvco.xcore.base1) v(xvco.xcore.base2) v(ready) v(vdd_d)
-* ready comes about 280 ns after en here; a search that runs past the end leaves no figure
-tran 20p 335n 0 20p
+* ready comes about 220 ns after en here; a search that runs past the end leaves no figure
+tran 20p 265n 0 20p
 let vbc_p = v(xvco.xcore.base1) - v(cp)
 let vbc_n = v(xvco.xcore.base2) - v(cn)
 meas tran vbc1 max vbc_p from=5n
 meas tran vbc2 max vbc_n from=5n
 let vbc = max(vbc1, vbc2)
 let vdiff = v(cp) - v(cn)
-meas tran swing_max max vdiff from=315n
-meas tran swing_min min vdiff from=315n
+meas tran swing_max max vdiff from=245n
+meas tran swing_min min vdiff from=245n
 let swing = swing_max - swing_min
 * the search must end, else this was not a regulated wake
 let half = v(vdd_d)[0] / 2

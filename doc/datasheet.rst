@@ -164,27 +164,82 @@ alive floor keeps code 7 with ready low.
      - fast
    * - alive floor
      - code 7
-     - 120.3 mV
-     - 136.7 mV
-     - 125.0 mV
+     - {{detector.th_alive_mv@tt}} mV
+     - {{detector.th_alive_mv@slow}} mV
+     - {{detector.th_alive_mv@fast}} mV
    * - low
      - 2 to 5
-     - 235.3 mV
-     - 264.9 mV
-     - 235.7 mV
+     - {{detector.th_low_mv@tt}} mV
+     - {{detector.th_low_mv@slow}} mV
+     - {{detector.th_low_mv@fast}} mV
    * - high
      - 4 to 7
-     - 327.6 mV
-     - 359.8 mV
-     - 319.7 mV
+     - {{detector.th_high_mv@tt}} mV
+     - {{detector.th_high_mv@slow}} mV
+     - {{detector.th_high_mv@fast}} mV
 
-The thresholds are the swing at the comparator's first passing decision on a slow ramp of the
-swing (detector bench, schematic). Each target lies below the swing that the window's top code
-gives at the weakest case (ss, 1.35 V, 85 C, iref -5 %, band 7): 255 mV at code 5 and 344 mV at
-code 7 in kicked runs of the fixed-mode view. At tt the low target holds code 4 and the high
-target code 5, against the fixed modes' codes 2 and 7, so the high target costs about two codes of
-phase noise at tt and saves about 0.8 mA. At slow both targets lie above that bound, so the weakest
-case holds the window's top code with ready high (signoff/pending).
+The thresholds are the swing at the comparator's first passing decision on a ramp of the swing of
+4.5 to 6.8 mV a clock period (detector bench, schematic), so each reads up to one ramp step above
+the threshold itself. As designed, the low and high targets lie at 210 and 293 mV of swing at tt,
+the midpoints between the last failing and the first passing compare of the mismatch bench's finer
+ramps. The thresholds are drops of the replica current through rppd, which is 10 % high at wcs, so
+they lie about 11 % higher at slow than at tt. Each target is set low enough that its slow figure
+lies below the swing that the window's top code gives at the weakest case (ss, 1.35 V, 85 C, iref
+-5 %, band 7), 255 mV at code 5 and 344 mV at code 7 in kicked runs of the fixed-mode view, less
+10 mV (rows th_low_below_weakest and th_high_below_weakest).
+
+With mismatch the targets move more than the design allows. In the mismatch bench (det_match,
+amp_det and amp_cmp joined as in the macro on a tank-like source, 10 samples at tt) four samples
+of ten put a target more than a quarter of a code step (13 mV of swing) from the target as
+designed, against a limit of a quarter step (rows th_error_low and th_error_high, in
+signoff/pending). The spread comes from the detector's sinks and from the kit's mismatch of each
+npn13G2 instance (doc/failures.rst). A target that moves up by more than the margin above can leave
+the weakest case short of it, which then holds the window's top code with ready high.
+
+Codes held by each target, with the core current and phase noise that the model gives at that
+code (``make pn-sweep``, doc/pn_sweep_results.rst: core current in band 4, phase noise the worst
+of bands 0, 4 and 7), beside the fixed codes:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Low target, code held
+     - Core current
+     - Phase noise (dBc/Hz)
+     - High target, code held
+     - Core current
+     - Phase noise (dBc/Hz)
+   * - tt
+     - {{reg_switch.code_low@tt|0}}
+     - PNTT_LOW_I
+     - PNTT_LOW_PN
+     - {{reg_switch.code_high@tt|0}}
+     - PNTT_HIGH_I
+     - PNTT_HIGH_PN
+   * - slow
+     - {{reg_switch.code_low@slow|0}}
+     - PNSLOW_LOW_I
+     - PNSLOW_LOW_PN
+     - {{reg_switch.code_high@slow|0}}
+     - PNSLOW_HIGH_I
+     - PNSLOW_HIGH_PN
+   * - fast
+     - {{reg_switch.code_low@fast|0}}
+     - PNFAST_LOW_I
+     - PNFAST_LOW_PN
+     - {{reg_switch.code_high@fast|0}}
+     - PNFAST_HIGH_I
+     - PNFAST_HIGH_PN
+   * - ss, 1.35 V, 85 C, iref -5 %
+     - {{reg_wake.code@slow_iref_scale_0.95_temp_85|0}}
+     - (window top)
+     -
+     - not run
+     -
+     -
+
+The fixed modes hold code 2 (low) and code 7 (high): PNFIXED. PRICE
 
 .. list-table::
    :header-rows: 1
@@ -195,31 +250,47 @@ case holds the window's top code with ready high (signoff/pending).
      - fast
      - ss, 1.35 V, 85 C, iref -5 %
    * - en to ready, low target, band 7 (t_ready, 400 ns max)
-     - 218.4 ns
-     - 249.8 ns
-     - 218.4 ns
-     - 312.3 ns
-   * - code held, low target
-     - 4
-     - 4
-     - 4
-     - 5
-   * - code changes after ready
+     - {{reg_switch.t_ready_ns@tt}} ns
+     - {{reg_switch.t_ready_ns@slow}} ns
+     - {{reg_switch.t_ready_ns@fast}} ns
+     - {{reg_wake.t_ready_ns@slow_iref_scale_0.95_temp_85}} ns
+   * - hi 0 to 1 to ready, band 7 (t_reswitch, 400 ns max)
+     - {{reg_switch.t_reswitch_ns@tt}} ns
+     - {{reg_switch.t_reswitch_ns@slow}} ns
+     - {{reg_switch.t_reswitch_ns@fast}} ns
+     -
+   * - band 7 to 6 to ready, high target (t_reswitch_band, 400 ns max)
+     - {{reg_switch.t_reswitch_band_ns@tt}} ns
+     - {{reg_switch.t_reswitch_band_ns@slow}} ns
+     - {{reg_switch.t_reswitch_band_ns@fast}} ns
+     -
+   * - code changes after ready, every window
      - 0
      - 0
      - 0
      - 0
+   * - supply current holding the low target, band 7
+     - {{reg_switch.idd_reg_low_ma@tt|2}} mA
+     - {{reg_switch.idd_reg_low_ma@slow|2}} mA
+     - {{reg_switch.idd_reg_low_ma@fast|2}} mA
+     -
+   * - supply current holding the high target, band 7
+     - {{reg_switch.idd_reg_high_ma@tt|2}} mA
+     - {{reg_switch.idd_reg_high_ma@slow|2}} mA
+     - {{reg_switch.idd_reg_high_ma@fast|2}} mA
+     -
 
-reg_switch at tt wakes kicked from the enable edge in the low target and raises hi at 342 ns, and
-reg_band wakes kicked in the high target and changes band 7 to 6 at 342 ns. Ready came 256.5 ns
-after the hi change and 256.5 ns after the band change (t_reswitch and t_reswitch_band, 400 ns max),
-with no code change after it, and the supply current was 2.80 mA holding the low target (code 4)
-and 3.22 mA holding the high target (code 5) (.ci/run of 2026-12-25, extracted core). The peak
-forward V_BC over a whole wake at ff, 1.65 V, -20 C, iref +5 % was 0.425 V in the regulated high
-target and 0.426 V in fixed high mode (0.5 V max). The controller's clock-to-code is 0.50 to
-0.54 ns in the routed netlist at typical. The co-simulation holds 0.5 ns in d_cosim, with 10 ps
-input bridges, and the regulated benches print the delay from the clk pin's rising edge to the
-code at the controller's output buffer (clock_to_code_ns).
+reg_switch wakes from noise at the enable edge in the low target exactly as reg_wake does, raises
+hi 340 ns after en and changes band 7 to 6 in the high target 300 ns later; its first window gives
+the wake's rows at the three corners, and reg_wake runs at the weakest crossing. The supply current rows are judged at tt, where the specification states supply
+current (idd_reg_low, idd_reg_high). The peak forward V_BC over a whole wake at ff, 1.65 V, -20 C,
+iref +5 % was {{wake_stress.vbc_wake_v@fast_iref_scale_1.05_temp_-20|3}} V in the regulated high
+target and {{wake_fixed.vbc_wake_fixed_v@fast_iref_scale_1.05_temp_-20|3}} V in fixed high mode
+(0.5 V max). The controller's clock-to-code is 0.50 to 0.54 ns in the routed netlist at typical.
+The co-simulation holds 0.5 ns in d_cosim, with 10 ps input bridges, and the regulated benches
+print the delay from the clk pin's rising edge to the code at the controller's output buffer
+(clock_to_code_ns, {{reg_switch.clock_to_code_ns@fast|2}} to {{reg_switch.clock_to_code_ns@slow|2}} ns).
+All figures are from the .ci/run of CIDATE on the extracted core, tail and buffer.
 
 Results
 -------
@@ -721,6 +792,31 @@ Tail noise
 Layout
 ------
 
+The core, the tail and the buffer are drawn. Every whole-macro bench simulates the three from
+their extracted netlists, the core from the project's own extraction (layout/extract.py, because
+of the kit's varicap) and the tail and the buffer from signoff's. The other blocks are simulated
+from their schematics, with estimated loads for the wiring between blocks.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Block
+     - Size
+     - Capacitance added on its RF nodes
+     - Own configuration and locked row
+   * - vco_core
+     - 277 x 183 um
+     - cp 93.4 fF, cn 93.8 fF (budget 120 fF)
+     - signoff/vco_core.toml, core_band_high
+   * - tail_rid
+     - 163 x 128 um
+     - c (the core's e) 50.6 fF, le 71.1 fF, tb 59.9 fF
+     - signoff/tail_rid.toml, tail_rid_noise_high
+   * - cml_buf
+     - 28.2 x 42.3 um
+     - inp, inn 1.43 fF each, outp, outn 3.38 fF each
+     - signoff/cml_buf.toml, cml_buf_drive
+
 .. figure:: vco_core_layout.png
 
    The drawn core, 277 by 183 um, from ``make picture`` (the GDS that ``make layout`` builds from
@@ -728,10 +824,53 @@ Layout
 
 The pair is drawn as dummy, Q1A, Q2A, Q2B, Q1B, dummy, and the two tank halves mirror about the
 vertical centre line. The tank terminals cp and cn are labelled on TopMetal2, where the lumped
-inductor lands. ``make layout`` (layout/extract.py) reports that the drawn core adds 85.1 fF on cp
-and 96.3 fF on cn beyond the schematic (budget 120 fF). ``make rules`` (layout/rules.py) reports
-that the farthest point of an N+ area outside a well lies 12.43 um from a substrate tie (LU.b allows
-20 um), and that the least space beside a wide line is 0.90 um on Metal2 (0.24 um required).
+inductor lands. ``make rules`` (layout/rules.py) reports that the farthest point of an N+ area
+outside a well lies 12.43 um from a substrate tie (LU.b allows 20 um), and that the least space
+beside a wide line is 0.90 um on Metal2 (0.24 um required).
+
+.. figure:: tail_rid_layout.png
+
+   The drawn tail, 163 by 128 um, from ``make picture`` (layout/tail_rid.tcl).
+
+The 12 working npn13G2 stand in the middle two rows of a four-row array of 32 between 20 dummies,
+with the ballast, the 8 pF bypass, the pad and the 5 pF decoupling beside it, and the RID
+inductor's terminals le and vss on TopMetal2. The drawn tail's capacitance at the emitter and the
+base moves the RID resonance down. The tail bench (signoff/tail_rid.toml) prints the frequency of
+the least tail noise, the mean of bands 0 and 7:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Null, schematic
+     - Null, extracted
+     - tail_rid_noise_high, extracted (12 dB min)
+   * - tt
+     - 5.480 GHz
+     - {{tail_rid:tail.high_f_null_ghz@tt|3}} GHz
+     - {{tail_rid:tail.high_db@tt|2}} dB
+   * - slow
+     - 5.293 GHz
+     - {{tail_rid:tail.high_f_null_ghz@slow|3}} GHz
+     - {{tail_rid:tail.high_db@slow|2}} dB
+   * - fast
+     - 5.715 GHz
+     - {{tail_rid:tail.high_f_null_ghz@fast|3}} GHz
+     - {{tail_rid:tail.high_db@fast|2}} dB
+
+The schematic figures come from ``signoff sim signoff/tail_rid.toml tail --schematic``; with the
+schematic the resonance lay above the band's 2f0 (4.70 to 5.06 GHz), and the drawing brings it
+into the band.
+
+.. figure:: cml_buf_layout.png
+
+   The drawn buffer, 28.2 by 42.3 um, from ``make picture`` (layout/cml_buf.tcl).
+
+The pair and its loads mirror about the vertical centre line, and each coupling cap sits beside
+its transistor with its top plate on the base. The extracted buffer drives the prescaler input
+with {{cml_buf:buf.drive_mvpp@tt|0}}, {{cml_buf:buf.drive_mvpp@slow|0}} and
+{{cml_buf:buf.drive_mvpp@fast|0}} mVpp at tt, slow and fast from the low-mode swing at the band's
+top carrier (cml_buf_drive, 300 mVpp min).
 
 Schematics
 ----------

@@ -243,13 +243,13 @@ test that covers it.
    * - DR23
      - No bench measured the wake's peak V_BC, and one long regulated bench would not fit CI.
      - moderate
-     - Three short regulated benches (reg_wake; reg_switch and reg_band, which run side by side)
-       and two wake benches at the fast-cold crossing with iref +5 %: wake_fixed in fixed high mode
-       on the fixed-mode view, and wake_stress in the regulated high target on the whole macro with
-       the controller's RTL.
+     - Two regulated benches (reg_switch at the three corners: a wake in the low target, hi from 0
+       to 1 and a band change in the high target; reg_wake at the weakest crossing) and two wake
+       benches at the fast-cold crossing with iref +5 %: wake_fixed in fixed high mode on the
+       fixed-mode view, and wake_stress in the regulated high target on the whole macro with the
+       controller's RTL.
      - rows vbc_wake and vbc_wake_fixed; t_ready, wake_changes, t_reswitch, t_reswitch_band,
-       switch_changes and band_switch_changes, every one at the three corners, reg_switch's first
-       window standing for reg_wake there.
+       switch_changes and band_switch_changes, every one at the three corners.
    * - DR24
      - The detector's load on the tank had no budget.
      - moderate

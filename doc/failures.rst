@@ -321,9 +321,9 @@ CI time with the regulated benches
    corner under load), started after 24 minutes. A whole run of vco.toml alone then took 46
    minutes and 251 CPU-minutes, 15 of them for the faults.
 
-   The switch bench is now two decks that run side by side, as the architecture describes it:
-   reg_switch (a kicked wake in the low target, then hi from 0 to 1) and reg_band (a kicked wake in
-   the high target, then the band change). The DAC fault is aimed at function_typ, where the
+   The switch bench was then split into two decks that ran side by side (reg_switch: a kicked wake
+   in the low target, then hi from 0 to 1; reg_band: a kicked wake in the high target, then the band
+   change). The DAC fault is aimed at function_typ, where the
    prescaler drive of low mode falls to 155 mVpp at tt in a 73 s run, in place of pn_low, which
    reran the model bench at every corner. The band-weight fault reran the band bench at every
    corner after the main run, about 10 minutes on the two cores that signoff gives each fault. It
@@ -331,38 +331,56 @@ CI time with the regulated benches
    minute a corner), where the swapped weights give -19 MHz at tt against 32 MHz as drawn.
 
    The steady-state benches were cut to what their settling needs, each against the longer run.
-   The band bench times its carrier over 8 periods from 4 ns (at slow every band edge within
-   0.7 MHz and the overlap within 0.1 MHz of the run from 8 to 14 ns). Stress measures from 10 to
+   The band bench times its carrier over 5 periods from 4 ns. Over 8 periods from 4 ns every band
+   edge at slow lay within 0.7 MHz and the overlap within 0.1 MHz of a run timed from 8 to 14 ns,
+   and 5 periods put every point at slow within 0.36 MHz of 8 periods, in 84 % of the time. Stress measures from 10 to
    16 ns (the V_BC peaks at slow, band 0, and at the fast-cold crossing, band 7, lie within 1 mV
    above those of the 35 to 50 ns window), and osc and supply from 20 to 30 ns (the low-mode drive
-   at slow is settled by 5 ns). The model's swing runs last 50 ns: cut at 45 ns, the runs of every
-   code at every corner give the swing of the 100 ns runs to 0.1 mV, and of the 200 ns runs at tt
-   and fast, while cut at 40 ns, code 0 at slow has not yet rung down below 5 % of its kick. Its
-   pushing runs step the tail at 20 ns and stop at 40 ns, and 12 ns windows gave K_I within 1.5 %
-   of the 22 ns windows. The model bench runs one simulation at a time, since signoff already runs
+   at slow is settled by 5 ns). The model's swing runs last 45 ns: there the runs of every code at
+   every corner give the swing of the 100 ns runs to 0.1 mV, and of the 200 ns runs at tt and fast,
+   while cut at 40 ns, code 0 at slow has not yet rung down below 5 % of its kick. Its pushing runs
+   step the tail at 20 ns and stop at 40 ns, and 12 ns windows gave K_I within 1.5 % of the 22 ns
+   windows. With the drawn tail, band 7 at fast in high mode still drifted by 37 kHz over the 12 ns
+   window that starts 8 ns after the step, against a tolerance of 23 kHz (1e-5 of the carrier), so
+   the windows now start 10 ns after the kick and after the step (10 to 20 and 30 to 40 ns): the
+   drift there is 15 and 13 kHz, and the carrier moves by 5 and 10 kHz against the 12 ns windows. The model bench runs one simulation at a time, since signoff already runs
    a worker a corner.
 
-   The wake benches end where their measurement allows. wake_stress ends 50 ns after its ready,
-   well after its V_BC peak at about 95 ns. The regulated wake ends at 390 ns, which still measures a response
-   of 365 ns against 312 ns at the slowest crossing. The switch benches change hi or band 340 ns after en (120 and 56 ns after the
-   wake's ready at tt) and leave 380 ns after it, which measures a response of up to 360 ns against
-   about 296 ns at tt. A response beyond what a bench can measure fails it rather than passing.
+   The wake benches end where their measurement allows. wake_stress ends about 40 ns after its
+   ready (at about 220 ns), well after its V_BC peak at about 100 ns. wake_fixed keeps its 305 ns,
+   because in fixed high mode the swing and V_BC are still rising at its end. The regulated wake ends at 365 ns, which still measures a response of
+   345 ns against 312 ns at the slowest crossing. A response beyond what a bench can measure fails
+   it rather than passing.
    .ci/run runs the configurations side by side. Before the cuts to the wake and switch runs, the
    model's swing and the stress window, a fresh clone took 1813 s and 200 CPU-minutes; with them it
    took 1591 s and 175 CPU-minutes on 8 cores.
 
    Running the switch benches at every corner, with a mismatch bench of the detector and the
-   comparator and the two drawn blocks' own configurations, would have added about 50
-   CPU-minutes. reg_switch now wakes from noise from the enable edge exactly as reg_wake does, so
-   its first window gives t_ready, wake_changes and wake_ready_rises at the three corners, and
-   reg_wake runs at the weakest crossing alone. The detector bench's ramps span the thresholds'
-   spread over the corners and the weakest crossing (1376 ns in place of 1940 ns, at the same
-   ramp rates). The start-up runs end at 210 ns, which measures a response of up to 185 ns. A
-   longer step was no help: reg_switch and reg_band at tt with a 30 ps step took as many time
-   points (42 290 against 43 145) and as long as with 20 ps, with the same figures to 0.01 ns,
-   because the truncation error, not the step limit, sets the step. A looser trtol of 20 and a
-   reltol of 1e-3 in the mismatch bench cut its time by a third, but moved its low threshold by
-   2.5 mV and lost the high one, and were not taken.
+   comparator and the two drawn blocks' own configurations, took the first fresh clone with them
+   to 1972 s and 226 CPU-minutes, and the regulated benches started 8 minutes into the sign-off,
+   after the benches of the locked rows. The changes that followed:
+
+   - reg_switch now wakes from noise from the enable edge exactly as reg_wake does, raises hi
+     340 ns after en and changes the band 300 ns later, so one run a corner gives the wake's, the
+     hi change's and the band change's rows (945 ns in place of 725 and 722 ns in two decks).
+     reg_band is gone, and reg_wake runs at the weakest crossing alone. Each later window measures
+     a response of up to 280 ns against 222 to 256 ns at the corners.
+   - .ci/run gives signoff twice as many workers as cores, so that the regulated runs start at
+     once beside the benches of the locked rows, and it no longer runs ``make osc``.
+   - The detector bench's ramps span the thresholds' spread over the corners and the weakest
+     crossing (1376 ns in place of 1940 ns, at the same ramp rates). The start-up runs end at
+     190 ns, which measures a response of up to 165 ns against 140 ns at the slowest crossing. The model's swing runs last 45 ns with a
+     20 ps step, which gave every code's swing at tt within 0.8 mV (0.2 %) of the 10 ps runs, and
+     the band bench times 5 periods. The whole macro simulates the drawn tail without its 20
+     dummies (layout/macro_netlist.py), whose every terminal is on vss; they cost about 2 % of the
+     supply bench's time.
+
+   A longer step was no help where the truncation error sets it: reg_switch and reg_band at tt with
+   a 30 ps step took as many time points (42 290 against 43 145) and as long as with 20 ps, with the
+   same figures to 0.01 ns. The band bench at 10 ps ran in 60 % of its time but read every carrier
+   about 0.15 % low (band_low 2.2220 against 2.2246 GHz at tt), which favours band_low, so it keeps
+   5 ps. A looser trtol of 20 and a reltol of 1e-3 in the mismatch bench cut its time by a third,
+   but moved its low threshold by 2.5 mV and lost the high one, and were not taken.
 
 Layout
 ------

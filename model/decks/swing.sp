@@ -9,7 +9,7 @@ foreach n 1 2 3 4 5 6
   altermod xvco.xcore.xcvar$n:dsubw tlevc=1
 end
 save v(cp) v(cn)
-tran 10p 50n 0 10p
+tran 20p 45n 0 20p
 let vd = v(cp) - v(cn)
 wrdata swing.dat vd
 let points = length(vd)

@@ -8,7 +8,8 @@ the centre band at tt) and low mode is code 2 (1.1 mA). The DAC current also tra
 which holds the swing nearly constant across the bands. The tail source uses resonant inductive
 degeneration (RID): the tail's emitter inductor resonates near 2f0 with its padded base-emitter
 capacitance, which keeps tail noise near 2f0 out of the tank. An AC-coupled CML buffer drives the
-prescaler. The core is drawn in Magic and simulated from its extracted netlist. Phase noise is an
+prescaler. The core, the tail and the buffer are drawn in Magic and simulated from their extracted
+netlists. Phase noise is an
 estimate from .noise and a Python model whose parameters come from block simulations at each
 corner. doc/datasheet.rst is the reference manual, with the plots and the schematics.
 
@@ -148,12 +149,12 @@ attached to the tank.
 | Block | Contents |
 |---|---|
 | vco_core | npn13G2 pair as two Nx 2 halves a side, drawn A B B A between dummies; MIM taps of 400 fF and 55 fF (n about 1.2); 4 kOhm rppd base bias from vcc; six sg13_hv_svaricap devices coupled through 4 pF per side with 5 kOhm gate bias; 0.16 pF trim cap; 3-bit bank of seven MIM units (18 um coupling caps, 13 um off-state cap across the switch, 0.096 pF step) with 340 um sg13_hv_nmos switches and hv inverter drivers |
-| tail_rid | 12 npn13G2 of Nx 5 with a 19.3 Ohm ballast bypassed by 8 pF, 0.12 pF pad from base to emitter, 5 pF base decoupling behind 150 Ohm |
+| tail_rid | 12 npn13G2 of Nx 5 with a 19.3 Ohm ballast bypassed by 8 pF, 0.12 pF pad from base to emitter, 5 pF base decoupling behind 17 Ohm |
 | bias_dac | iref diode of 16 npn; an always-on unit of 6 npn beside binary bits of 4, 8 and 16 npn, each with 0.2 V of emitter degeneration; source-degenerated hv PMOS turnaround with band fingers of 1/16, 1/8 and 1/4; replica of 5 npn with 415 Ohm; 25 uA buffer branch; en gating |
 | cml_buf | 15 fF coupling caps, 20 kOhm base bias, npn13G2 pair (Nx 1), 0.5 mA tail of two Nx 10, 600 Ohm rppd loads |
 | ind_tank, ind_rid | lumped models: 2.0 nH, Q 10 at 2.44 GHz, centre tap; 5.0 nH, Q 5 at 4.88 GHz |
 | amp_det | two npn13G2 emitter followers (Nx 1) on cp and cn into 0.2 pF, a 0.4 V rppd level shift to vdet with 18.75 uA sinks, and a zero-swing replica whose rppd string gives the alive, low and high thresholds; bias from four units of the bias_dac diode |
-| amp_cmp | clocked comparator on vcc: one PMOS pair a threshold behind its own select switch into a resistively loaded preamplifier, a PMOS-input latch, and a NOR latch that holds dec through reset |
+| amp_cmp | clocked comparator on vcc: one PMOS pair a threshold behind its own select switch into a resistively loaded preamplifier, a latch whose PMOS inputs drive an NMOS cross pair, and a NOR latch that holds dec through reset |
 | level_up, level_dn | vdd_d to vcc: thin-oxide input inverter on vdd_d and an hv cross-coupled pair with direct pull-ups; vcc to vdd_d: two hv inverters on vdd_d |
 | code_sel | hv NAND selector on vcc: the controller's code with reg high, the bias pins with reg low |
 | amp_ctrl | rtl/amp_ctrl.sv, the kit's 1.2 V stdcells: synchronisers for en, reg, hi and band, the alive check, the two-trial search and the hold, with the code stored inverted so that reset gives code 7 |
@@ -164,12 +165,30 @@ hold. Code 0 gives 0.48 mA in band 4, below the oscillation threshold at every c
 model's swing is held to the transistors. In transient benches the well diode of the kit's varicap is held at constant junction potential (tlevc = 1),
 because its model stops the simulator above about 45 C.
 
-## The drawn core
+## The drawn blocks
+
+The core, the tail and the buffer are drawn by short batch Magic scripts (layout/vco_core.tcl,
+layout/tail_rid.tcl, layout/cml_buf.tcl), which `make layout` runs from a clean folder, with the
+kit's KLayout PCells for the npn13G2, MIM and rppd devices. Each block has a configuration of its
+own of kind analog (signoff/vco_core.toml, tail_rid.toml, cml_buf.toml) with DRC, LVS and one
+locked row on that block alone, and signoff/vco.toml simulates every whole-macro bench on the three
+extracted netlists. The core holds the kit's varicap, which Magic can't extract, so it is simulated
+from the project's own extraction (layout/extract.py); the tail and the buffer are simulated from
+signoff's own extraction, which mends the npn13G2 that Magic finds. The estimated wire loads of
+the nets that these extractions now cover (e, le, outp, outn) were removed from spice/vco_blocks.spice.
+
+| Block | Size | Extraction | Capacitance added on its RF nodes | Locked row |
+|---|---|---|---|---|
+| vco_core | 277 x 183 um | layout/extract.py | cp 93.4 fF, cn 93.8 fF | core_band_high |
+| tail_rid | 163 x 128 um | signoff's | c (the core's e) 50.6 fF, le 71.1 fF, tb (base) 59.9 fF | tail_rid_noise_high |
+| cml_buf | 28.2 x 42.3 um | signoff's | inp, inn 1.43 fF each (on the tank), outp, outn 3.38 fF each | cml_buf_drive |
+
+The capacitance is the total to every other net in the extracted netlist, from `make layout`
+(core) and `make rules` (layout/added_cap.py on signoff's extraction of the tail and the buffer).
 
 ![vco_core layout](doc/vco_core_layout.png)
 
-The picture is made by `make picture` (layout/picture.py) from the GDS that `make layout` builds
-from layout/vco_core.tcl. The core is 277 by 183 um.
+The pictures are made by `make picture` (layout/picture.py) from the GDS that `make layout` builds.
 
 The pair is drawn as dummy, Q1A, Q2A, Q2B, Q1B, dummy. The taps, base resistors, varactor coupling
 caps and varicaps of the cp side mirror those of the cn side about the vertical centre line, and
@@ -178,15 +197,7 @@ are labelled on TopMetal2, where the lumped inductor lands. Magic can't extract 
 so layout/extract.py builds the netlist that is simulated from Magic's flat extraction, with the
 schematic's varicap and npn instances in place of what Magic sees there.
 
-| Figure of the drawn core | Value | Budget or rule | From |
-|---|---|---|---|
-| capacitance added on cp beyond the schematic | 93.4 fF | 120 fF (design review DR14) | `make layout` (layout/extract.py) |
-| capacitance added on cn beyond the schematic | 93.8 fF | 120 fF | `make layout` |
-| farthest point of an N+ area outside a well from a substrate tie | 12.43 um | 20 um (LU.b) | `make rules` |
-| least space beside a wide Metal1 line | 1.15 um | 0.22 um (M1.e) | `make rules` |
-| least space beside a wide Metal2, Metal3, Metal5 line | 0.90, 1.40, 1.00 um | 0.24 um (Mn.e) | `make rules` |
-| least space beside a Metal5 line wider than 10 um | 1.40 um | 0.6 um (M5.f) | `make rules` |
-| least space beside a wide Metal4 or TopMetal2 line | none within 2.4 and 50 um | 0.24, 5 um | `make rules` |
+The core's 93.4 and 93.8 fF stay under the 120 fF budget of design review DR14.
 
 Most of what the drawing costs in frequency sits behind the series caps, where the per-side figure
 does not show it: on the bank plates inside each switch and on the varactor gates. The bank's
@@ -195,24 +206,64 @@ interdigitated Metal1 (about 10 fF between its gates and 10 fF from each gate to
 device) is already in the kit's varicap model, so layout/extract.py takes the capacitance that
 Magic finds on a lone varicap cell off the core, once a varicap (198 fF in all).
 
+![tail_rid layout](doc/tail_rid_layout.png)
+
+The tail's 12 npn13G2 of Nx 5 stand in the middle two rows of a four-row array of 32, with the
+other 20 as dummies with every terminal on vss, and a substrate-tie strip above and below each row.
+The ballast lies under the array and the 73 um bypass cap under it, both on the centre line, with
+the pad on the bypass cap's right and the 5 pF decoupling cap on its left. The RID inductor lands
+on the le and vss pads on TopMetal2 at the bottom edge. The drawn tail's own capacitance at the
+emitter and the base moves the 2f0 resonance down; the tail bench prints the frequency of the
+tail noise's least value (high_f_null_ghz, the mean of bands 0 and 7):
+
+| Corner | Null, schematic | Null, extracted | Shift | tail_rid_noise_high, extracted (12 dB min) |
+|---|---|---|---|---|
+| tt | 5.480 GHz | TAILTT | TAILSHIFTTT | TAILDBTT |
+| slow | 5.293 GHz | TAILSLOW | TAILSHIFTSLOW | TAILDBSLOW |
+| fast | 5.715 GHz | TAILFAST | TAILSHIFTFAST | TAILDBFAST |
+
+The schematic figures come from `signoff sim signoff/tail_rid.toml tail --schematic` at each
+corner. The schematic's resonance lay above the band's 2f0 (4.70 to 5.06 GHz), and the drawing
+brings it into the band, so the suppression at band 0 and band 7 hardly moves.
+
+![cml_buf layout](doc/cml_buf_layout.png)
+
+The buffer's pair sits at the bottom with a coupling cap beside each transistor, whose top plate
+drops straight onto the base, the two Nx 10 tail devices stand on the centre line above it and the
+loads above them, and the base-bias resistors run up the outer edges. Every pair of devices
+mirrors about the vertical centre line.
+
+| Figure of a drawn block | vco_core | tail_rid | cml_buf | Rule |
+|---|---|---|---|---|
+| farthest point of an N+ area outside a well from a substrate tie | 12.43 um | RULETAILLU | RULEBUFLU | 20 um (LU.b) |
+| least space beside a wide Metal1 line | 1.15 um | RULETAILM1 | RULEBUFM1 | 0.22 um (M1.e) |
+| least space beside a wide Metal2, Metal3, Metal5 line | 0.90, 1.40, 1.00 um | RULETAILMN | RULEBUFMN | 0.24 um (Mn.e) |
+| least space beside a Metal5 line wider than 10 um | 1.40 um | RULETAILM5F | RULEBUFM5F | 0.6 um (M5.f) |
+| least space beside a wide Metal4 or TopMetal2 line | none within 2.4 and 50 um | RULETAILTOP | RULEBUFTOP | 0.24, 5 um |
+
+The rule figures come from `make rules` (layout/rules.py), which CI runs, because the kit's deck
+misses these two checks (signoff/pending, rows with reason tool:).
+
 ## Running it
 
 The project needs `signoff` (the sign-off command, which judges every row of the specification),
 ngspice 45 with d_cosim, xschem, Magic, Icarus Verilog, Yosys, OpenROAD with the stock flow in
 `$FLOW_HOME`, GNU make, Python 3, a Python with the klayout module in `$PYTHON_EXE`, and the IHP
 SG13G2 kit under `$PDK_ROOT`. The two commands below do all set-up (Python packages from
-requirements.txt, netlists from the xschem schematics, the core's GDS and extracted netlist, and
-the controller's co-simulation model) on a fresh machine.
+requirements.txt, netlists from the xschem schematics, the drawn blocks' GDS and the core's
+extracted netlist, and the controller's co-simulation model) on a fresh machine.
 
 | Command | What it does |
 |---|---|
 | `make osc` | the main job: the whole VCO into the prescaler input at the typical corner |
-| `make test` | the project's tests (bench measurement code, the phase-noise model, the core's extraction and rule scripts, the logic and flow report readers, the noise tones) |
+| `make test` | the project's tests (bench measurement code, the phase-noise model, the extraction, capacitance and rule scripts, the logic and flow report readers, the noise tones) |
 
-`.ci/run` runs `make osc` and `make test` on the clean checkout, and then runs `signoff run` whole on
-every configuration in signoff/, side by side: vco.toml (the macro, kind models, with the extracted
-core) and vco_core.toml (the drawn core alone, kind analog, with DRC, LVS and core_band_high). It
-prints the wall and CPU time of each configuration. Only a last
+`.ci/run` runs `make osc`, `make test` and `make rules` on the clean checkout, and then runs
+`signoff run` whole on every configuration in signoff/, side by side: vco.toml (the macro, kind
+models, with the extracted core, tail and buffer), and one configuration of kind analog for each
+drawn block alone, with its DRC, LVS and locked row: vco_core.toml (core_band_high), tail_rid.toml
+(tail_rid_noise_high) and cml_buf.toml (cml_buf_drive). It prints the wall and CPU time of each
+configuration. Only a last
 line of `SIGNOFF PASS` is a sign-off. `SIGNOFF OPEN` means that every failing item is listed in
 signoff/pending with its reason.
 
@@ -220,13 +271,13 @@ Longer records run outside CI and write their results into doc/:
 
 | Command | What it does |
 |---|---|
-| `make pn-sweep` | the phase-noise model at all eight bias codes and every corner: doc/pn_sweep_results.rst, doc/pn_offset.png, doc/pn_code.png (about a minute) |
+| `make pn-sweep` | the phase-noise model at all eight bias codes and every corner: doc/pn_sweep_results.rst, doc/pn_offset.png, doc/pn_code.png (about 25 CPU-minutes) |
 | `make tuning` | carrier against vtune, eight bands, three corners: doc/tuning.png (about 12 minutes a corner) |
 | `make tail-sweep` | tail noise with and without RID over 4.5 to 5.3 GHz: doc/tail_noise.png |
 | `make startup-envelope` | the start-up envelope at tt: doc/startup.png |
 | `make crossings` | every block's shortest bench at every crossing: doc/crossings_results.rst |
 | `make schematics` | each sheet exported by xschem, then rsvg-convert (Debian librsvg2-bin) and ImageMagick: doc/schematics/ |
-| `make rules`, `make picture` | the drawn core's rule figures and its picture |
+| `make rules`, `make picture` | each drawn block's rule figures and added capacitance, and its picture |
 
 The plots need matplotlib, which requirements.txt installs.
 
