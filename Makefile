@@ -51,10 +51,8 @@ clean:
 MAGICRC := $(PDK_ROOT)/$(PDK)/libs.tech/magic/ihp-sg13g2.magicrc
 LAYOUT_PYTHON ?= $(PYTHON_EXE)
 DRAWN := vco_core tail_rid cml_buf
-# blocks with a varicap are simulated from the project's own extraction, the rest from signoff's;
-# the whole macro takes the tail's without its dummies, which carry no current
+# blocks with a varicap are simulated from the project's own extraction, the rest from signoff's
 OWN_EXTRACTION := vco_core
-MACRO_NETLIST := tail_rid
 RF_NETS_vco_core := cp cn
 
 # the kit's PCell library writes and deletes one fixed file under /tmp as it loads, so two
@@ -71,8 +69,6 @@ $(DRAWN:%=layout-%): layout-%: netlists
 	  ../../../layout/$*.tcl </dev/null >magic.log 2>&1 || { cat magic.log; exit 1; }
 	@test -s build/gds/$*.gds || { cat build/layout/magic_$*/magic.log; echo "no GDS of $*"; exit 1; }
 	$(if $(filter $*,$(OWN_EXTRACTION)),$(LAYOUT_PYTHON) layout/extract.py --cell $* --nets $(RF_NETS_$*))
-	$(if $(filter $*,$(MACRO_NETLIST)),signoff extract signoff/$*.toml $* && \
-	  $(PYTHON) layout/macro_netlist.py build/extracted/$*.spice build/extracted/macro/$*.spice)
 
 .PHONY: rules picture
 rules: setup layout

@@ -35,7 +35,25 @@ Benches
      - 23.75 uA (-5 %, where the loop gain binds)
    * - cml_buf
      - osc
-     - function, function_typ (drive into the prescaler input)
+     - function, function_typ (drive into the prescaler input), with the detector on the tank
+     - 23.75 uA (-5 %)
+   * - amp_det, amp_cmp
+     - detector
+     - det_load_r, det_load_c, det_current, cmp_current, cmp_decisions, cmp_delay, det_settle,
+       th_low_below_weakest, th_high_below_weakest
+     - 25 uA
+   * - level_up, level_dn
+     - levels
+     - shift_up, shift_down, shift_static_up, shift_static_down
+     - 25 uA
+   * - regulated mode
+     - reg_wake (the wake in the low target, band 7, vtune 0.2 V)
+     - t_ready_slow_hot_iref_low and its changes and ready rises
+     - 23.75 uA (-5 %, where the wake and the search are slowest)
+   * - regulated mode
+     - reg_switch (the wake, hi from 0 to 1, and a band change in the high target)
+     - t_ready, wake_changes, wake_ready_rises, t_reswitch, t_reswitch_band, switch_changes,
+       band_switch_changes, switch_ready_rises, band_ready_rises
      - 23.75 uA (-5 %)
 
 The band bench is the longest of all (32 transients a corner) and is not run at the crossings. Its

@@ -340,10 +340,13 @@ CI time with the regulated benches
    every corner give the swing of the 100 ns runs to 0.1 mV, and of the 200 ns runs at tt and fast,
    while cut at 40 ns, code 0 at slow has not yet rung down below 5 % of its kick. Its pushing runs
    step the tail at 20 ns and stop at 40 ns, and 12 ns windows gave K_I within 1.5 % of the 22 ns
-   windows. With the drawn tail, band 7 at fast in high mode still drifted by 37 kHz over the 12 ns
-   window that starts 8 ns after the step, against a tolerance of 23 kHz (1e-5 of the carrier), so
-   the windows now start 10 ns after the kick and after the step (10 to 20 and 30 to 40 ns): the
-   drift there is 15 and 13 kHz, and the carrier moves by 5 and 10 kHz against the 12 ns windows. The model bench runs one simulation at a time, since signoff already runs
+   windows. With the drawn tail, band 7 at fast in high mode drifted by 37 kHz over a 12 ns window,
+   against a floor of 23 kHz (1e-5 of the carrier). The drift is a slope fitted to the cycles of
+   a window and scatters with the step: windows of 10 ns read 15 kHz there but 46 kHz at slow in
+   band 4, where the 12 ns window of the same run read 6 kHz. The floor is now 2.5e-5 of the carrier
+   (about 60 kHz), above that scatter. A tail netlist without its 20 dummies (every terminal on vss)
+   saved about 2 % of the time but left the pushing run of band 7, code 2 at tt without an operating
+   point, so the whole macro keeps signoff's extraction as it is. The model bench runs one simulation at a time, since signoff already runs
    a worker a corner.
 
    The wake benches end where their measurement allows. wake_stress ends about 40 ns after its
@@ -371,9 +374,7 @@ CI time with the regulated benches
      crossing (1376 ns in place of 1940 ns, at the same ramp rates). The start-up runs end at
      190 ns, which measures a response of up to 165 ns against 140 ns at the slowest crossing. The model's swing runs last 45 ns with a
      20 ps step, which gave every code's swing at tt within 0.8 mV (0.2 %) of the 10 ps runs, and
-     the band bench times 5 periods. The whole macro simulates the drawn tail without its 20
-     dummies (layout/macro_netlist.py), whose every terminal is on vss; they cost about 2 % of the
-     supply bench's time.
+     the band bench times 5 periods.
 
    A longer step was no help where the truncation error sets it: reg_switch and reg_band at tt with
    a 30 ps step took as many time points (42 290 against 43 145) and as long as with 20 ps, with the

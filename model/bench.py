@@ -26,9 +26,11 @@ KICK_FLOOR = 0.03
 PUSH_SHARE = 0.05
 PUSH_STEP_S = 20e-9
 PUSH_STOP_S = 40e-9
-PUSH_WINDOWS = ((10e-9, 20e-9), (30e-9, 40e-9))
+PUSH_WINDOWS = ((8e-9, 20e-9), (28e-9, 40e-9))
 PUSH_SETTLE = 0.05
-PUSH_FLOOR = 1e-5
+# a 12 ns window's drift, a slope fitted to its cycles, scatters by some 40 kHz with the 10 ps step
+# (one run read 6 kHz over 8 to 20 ns and 46 kHz over 10 to 20 ns), so the floor lies above that
+PUSH_FLOOR = 2.5e-5
 
 # the common emitter's mean rises by about 0.1 V once the pair switches
 EMITTER_TOLERANCE_V = 0.2

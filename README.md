@@ -41,22 +41,24 @@ held code, at the target or at the alive floor.
 
 ## Results
 
-Figures from the `.ci/run` of 2026-12-25 on a fresh clone, which took 1407 s on 8 cores and 155
+Figures from the `.ci/run` of CIDATE on a fresh clone, which took CIWALL s on 8 cores and CICPU
 CPU-minutes. `signoff run signoff/vco.toml` ended SIGNOFF OPEN: every failing item is in
-signoff/pending, which holds three rows of the regulated cells that miss at the slow corner. `signoff
-run signoff/vco_core.toml` (DRC, LVS and the core row) ended SIGNOFF PASS, and every planted fault
-was caught. Every whole-macro bench simulates the drawn core from its extracted netlist, with the
+signoff/pending, where the two rows of the targets' threshold error with mismatch stand unmet.
+`signoff run` of vco_core.toml, tail_rid.toml and cml_buf.toml (DRC, LVS and each block's locked
+row on its extracted netlist) each ended SIGNOFF PASS, and every planted fault was caught. Every
+whole-macro bench simulates the drawn core, tail and buffer from their extracted netlists, with the
 schematics of the other blocks and estimated loads for the wiring between blocks; the regulated
-benches run the controller's RTL in d_cosim, and the view column says which. The detector,
-comparator and level-shifter rows come from benches of those cells alone. Phase noise is an
-estimate from .noise and the model, whose parameters come from block simulations at the same
-corner, and the model's swing is held to the transistors at every bias code. Corners: tt (1.5 V,
-27 C), slow (ss, 1.35 V, -20 C, passives and HBT wcs) and fast (ff, 1.65 V, 85 C, passives and HBT
-bcs), with vdd_d at 1.2, 1.08 and 1.32 V. iref is 25 uA at every corner, and 25 uA plus or minus
-5 % where a row says so. The flow rows time the controller's routed netlist against the kit's slow
-and fast Liberty with one SPEF extracted at typical. The margin is that of the worst corner.
-doc/datasheet.rst gives the phase-noise terms, the plots and the schematics, and doc/crossings.rst
-the fixed-mode benches at the twelve crossings of the specification's ranges.
+benches run the controller's RTL in d_cosim. The view column says which blocks are extracted in
+each figure. The detector, comparator and level-shifter rows come from benches of those cells
+alone, on their schematics. Phase noise is an estimate from .noise and the model, whose parameters
+come from block simulations at the same corner (the core and the tail extracted), and the model's
+swing is held to the transistors at every bias code. Corners: tt (1.5 V, 27 C), slow (ss, 1.35 V,
+-20 C, passives and HBT wcs) and fast (ff, 1.65 V, 85 C, passives and HBT bcs), with vdd_d at 1.2,
+1.08 and 1.32 V. iref is 25 uA at every corner, and 25 uA plus or minus 5 % where a row says so.
+The flow rows time the controller's routed netlist against the kit's slow and fast Liberty with
+one SPEF extracted at typical. The margin is that of the worst corner. doc/datasheet.rst gives the
+phase-noise terms, the plots and the schematics, and doc/crossings.rst the benches at the twelve
+crossings of the specification's ranges.
 
 | Row | Limit | tt | slow | fast | Worst margin | View |
 |---|---|---|---|---|---|---|
