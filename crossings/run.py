@@ -28,11 +28,15 @@ CROSSINGS = [
     ("ff_passives_wcs", "ff", 1.65, 85, "wcs"),
 ]
 
+# the controller's supply follows the process, as at the corners of CI
+VDD_D = {"ss": 1.08, "tt": 1.2, "ff": 1.32}
+
 HOT = ("ss_1v35_hot", "ss_1v65_hot", "ff_1v35_hot", "ff_1v65_hot")
 
 # block, configuration, bench, iref scale where the bench's rows bind, crossings (None: all).
 # The startup bench costs about 10 CPU-minutes a run, so it runs where the loop gain is least. The
-# regulated benches run at -5 %, where the wake and the search are slowest.
+# regulated benches run at -5 %, where the wake and the search are slowest; reg_switch, about
+# 20 CPU-minutes a run, runs at the four hot crossings.
 BENCHES = [
     ("vco_core", "vco_core", "core", 1.0, None),
     ("vco_core", "vco", "stress", 1.05, None),
@@ -42,7 +46,7 @@ BENCHES = [
     ("amp_det, amp_cmp", "vco", "detector", 1.0, None),
     ("level_up, level_dn", "vco", "levels", 1.0, None),
     ("regulated mode", "vco", "reg_wake", 0.95, None),
-    ("regulated mode", "vco", "reg_switch", 0.95, None),
+    ("regulated mode", "vco", "reg_switch", 0.95, HOT),
 ]
 
 VERDICT = re.compile(r"^row (\S+), ([^:]+): .* at (.+)$")
@@ -55,6 +59,7 @@ def write_configs():
         for corner, process, vdd, temp, passives in CROSSINGS:
             lines += ["", "[[corner]]", f'name = "{corner}"', f'process = "{process}"', f"vdd = {vdd}",
                       f"temp = {temp}"] + [f'{kind} = "{passives}"' for kind in ("res", "cap", "hbt")]
+            lines += [f"params = {{vdd_d = {VDD_D[process]}}}"]
         (OUT / f"{name}.toml").write_text("\n".join(lines) + "\n")
 
 

@@ -164,19 +164,19 @@ alive floor keeps code 7 with ready low.
      - fast
    * - alive floor
      - code 7
-     - {{detector.th_alive_mv@tt}} mV
-     - {{detector.th_alive_mv@slow}} mV
-     - {{detector.th_alive_mv@fast}} mV
+     - 123.2 mV
+     - 136.0 mV
+     - 123.1 mV
    * - low
      - 2 to 5
-     - {{detector.th_low_mv@tt}} mV
-     - {{detector.th_low_mv@slow}} mV
-     - {{detector.th_low_mv@fast}} mV
+     - 211.6 mV
+     - 236.3 mV
+     - 211.9 mV
    * - high
      - 4 to 7
-     - {{detector.th_high_mv@tt}} mV
-     - {{detector.th_high_mv@slow}} mV
-     - {{detector.th_high_mv@fast}} mV
+     - 290.6 mV
+     - 322.8 mV
+     - 291.1 mV
 
 The thresholds are the swing at the comparator's first passing decision on a ramp of the swing of
 4.5 to 6.8 mV a clock period (detector bench, schematic), so each reads up to one ramp step above
@@ -211,28 +211,28 @@ of bands 0, 4 and 7), beside the fixed codes:
      - Core current
      - Phase noise (dBc/Hz)
    * - tt
-     - {{reg_switch.code_low@tt|0}}
+     - 3
      - PNTT_LOW_I
      - PNTT_LOW_PN
-     - {{reg_switch.code_high@tt|0}}
+     - 5
      - PNTT_HIGH_I
      - PNTT_HIGH_PN
    * - slow
-     - {{reg_switch.code_low@slow|0}}
+     - 4
      - PNSLOW_LOW_I
      - PNSLOW_LOW_PN
-     - {{reg_switch.code_high@slow|0}}
+     - 6
      - PNSLOW_HIGH_I
      - PNSLOW_HIGH_PN
    * - fast
-     - {{reg_switch.code_low@fast|0}}
+     - 3
      - PNFAST_LOW_I
      - PNFAST_LOW_PN
-     - {{reg_switch.code_high@fast|0}}
+     - 5
      - PNFAST_HIGH_I
      - PNFAST_HIGH_PN
    * - ss, 1.35 V, 85 C, iref -5 %
-     - {{reg_wake.code@slow_iref_scale_0.95_temp_85|0}}
+     - 5
      - (window top)
      -
      - not run
@@ -250,19 +250,19 @@ The fixed modes hold code 2 (low) and code 7 (high): PNFIXED. PRICE
      - fast
      - ss, 1.35 V, 85 C, iref -5 %
    * - en to ready, low target, band 7 (t_ready, 400 ns max)
-     - {{reg_switch.t_ready_ns@tt}} ns
-     - {{reg_switch.t_ready_ns@slow}} ns
-     - {{reg_switch.t_ready_ns@fast}} ns
-     - {{reg_wake.t_ready_ns@slow_iref_scale_0.95_temp_85}} ns
+     - 280.9 ns
+     - 249.8 ns
+     - 249.7 ns
+     - 312.3 ns
    * - hi 0 to 1 to ready, band 7 (t_reswitch, 400 ns max)
-     - {{reg_switch.t_reswitch_ns@tt}} ns
-     - {{reg_switch.t_reswitch_ns@slow}} ns
-     - {{reg_switch.t_reswitch_ns@fast}} ns
+     - 253.5 ns
+     - 222.3 ns
+     - 253.4 ns
      -
    * - band 7 to 6 to ready, high target (t_reswitch_band, 400 ns max)
-     - {{reg_switch.t_reswitch_band_ns@tt}} ns
-     - {{reg_switch.t_reswitch_band_ns@slow}} ns
-     - {{reg_switch.t_reswitch_band_ns@fast}} ns
+     - 266.0 ns
+     - 234.8 ns
+     - 265.9 ns
      -
    * - code changes after ready, every window
      - 0
@@ -270,38 +270,41 @@ The fixed modes hold code 2 (low) and code 7 (high): PNFIXED. PRICE
      - 0
      - 0
    * - supply current holding the low target, band 7
-     - {{reg_switch.idd_reg_low_ma@tt|2}} mA
-     - {{reg_switch.idd_reg_low_ma@slow|2}} mA
-     - {{reg_switch.idd_reg_low_ma@fast|2}} mA
+     - 2.41 mA
+     - 2.81 mA
+     - 2.42 mA
      -
    * - supply current holding the high target, band 7
-     - {{reg_switch.idd_reg_high_ma@tt|2}} mA
-     - {{reg_switch.idd_reg_high_ma@slow|2}} mA
-     - {{reg_switch.idd_reg_high_ma@fast|2}} mA
+     - 3.22 mA
+     - 3.64 mA
+     - 3.21 mA
      -
 
 reg_switch wakes from noise at the enable edge in the low target exactly as reg_wake does, raises
 hi 340 ns after en and changes band 7 to 6 in the high target 300 ns later; its first window gives
 the wake's rows at the three corners, and reg_wake runs at the weakest crossing. The supply current rows are judged at tt, where the specification states supply
 current (idd_reg_low, idd_reg_high). The peak forward V_BC over a whole wake at ff, 1.65 V, -20 C,
-iref +5 % was {{wake_stress.vbc_wake_v@fast_iref_scale_1.05_temp_-20|3}} V in the regulated high
-target and {{wake_fixed.vbc_wake_fixed_v@fast_iref_scale_1.05_temp_-20|3}} V in fixed high mode
+iref +5 % was 0.429 V in the regulated high
+target and 0.430 V in fixed high mode
 (0.5 V max). The controller's clock-to-code is 0.50 to 0.54 ns in the routed netlist at typical.
 The co-simulation holds 0.5 ns in d_cosim, with 10 ps input bridges, and the regulated benches
 print the delay from the clk pin's rising edge to the code at the controller's output buffer
-(clock_to_code_ns, {{reg_switch.clock_to_code_ns@fast|2}} to {{reg_switch.clock_to_code_ns@slow|2}} ns).
-All figures are from the .ci/run of CIDATE on the extracted core, tail and buffer.
+(clock_to_code_ns, 0.68 to 0.80 ns).
+All figures are from the .ci/run of 2026-12-25 on the extracted core, tail and buffer.
 
 Results
 -------
 
-The figures come from the ``.ci/run`` of 2026-12-25 on a fresh clone: ``signoff run
-signoff/vco.toml``, which ended SIGNOFF OPEN with three rows of the regulated cells missed at the
-slow corner (signoff/pending), and ``signoff run signoff/vco_core.toml``, which ended SIGNOFF PASS.
-Their bench logs lie in build/signoff/vco/spec/BENCH/CORNER. The whole-macro benches simulate the
-drawn core from its extracted netlist with the schematics of the other blocks, and the regulated
-benches run the controller's RTL in d_cosim; the view column says which. Phase noise is an estimate
-from .noise and the model, and is labelled so. The margin is that of the worst corner.
+The figures come from the ``.ci/run`` of 2026-12-25 on a fresh clone (1610 s on 8 cores,
+158 CPU-minutes): ``signoff run signoff/vco.toml``, which ended SIGNOFF OPEN with the two
+rows of the targets' threshold error with mismatch unmet (signoff/pending), and ``signoff run`` of
+vco_core.toml, tail_rid.toml and cml_buf.toml, which each ended SIGNOFF PASS. Their bench logs lie
+in build/signoff/CONFIG/spec/BENCH/CORNER. The whole-macro benches simulate the drawn core, tail
+and buffer from their extracted netlists with the schematics of the other blocks, and the
+regulated benches run the controller's RTL in d_cosim; the view column says which blocks are
+extracted in each figure. Phase noise is an estimate from .noise and the model, and is labelled so.
+The margin is that of the worst corner. A row that gave no figure at some run is marked not
+measured.
 
 .. list-table::
    :header-rows: 1
@@ -315,286 +318,106 @@ from .noise and the model, and is labelled so. The margin is that of the worst c
      - View
    * - lowest carrier, each mode (band_low)
      - 2.35 GHz max
-     - 2.317 GHz
+     - 2.318 GHz
      - fast
-     - 33.4 MHz
-     - extracted core
+     - 32.01 MHz
+     - extracted core, tail and buffer
    * - highest carrier, each mode (band_high)
      - 2.53 GHz min
      - 2.627 GHz
      - slow
-     - 97.1 MHz
-     - extracted core
+     - 97.24 MHz
+     - extracted core, tail and buffer
    * - least adjacent-band overlap (band_overlap)
      - 1 MHz min
-     - 26.3 MHz
+     - 26.37 MHz
      - slow
-     - 25.3 MHz
-     - extracted core
-   * - least adjacent-band overlap of the tank, core off (tank_overlap)
-     - 1 MHz min
-     - 26.1 MHz
-     - slow
-     - 25.1 MHz
-     - extracted core
+     - 25.37 MHz
+     - extracted core, tail and buffer
    * - start-up to within 10 %, low mode (startup)
      - 300 ns max
-     - 113.0 ns
+     - 114.0 ns
      - slow
-     - 187.0 ns
-     - extracted core
-   * - the same, ss, 1.35 V, 85 C, iref -5 % (startup_slow_hot_iref_low)
-     - 300 ns max
-     - 139.8 ns
-     - slow, hot
-     - 160.2 ns
-     - extracted core
+     - 186.0 ns
+     - extracted core, tail and buffer
+   * - phase noise at 1 MHz, high mode, estimate (pn_high)
+     - -112 dBc/Hz max
+     - -116.8 dBc/Hz
+     - fast
+     - 4.771 dB
+     - model on the extracted core and tail
+   * - phase noise at 1 MHz, low mode, estimate (pn_low)
+     - -102 dBc/Hz max
+     - -108.2 dBc/Hz
+     - fast
+     - 6.219 dB
+     - model on the extracted core and tail
+   * - stretch: phase noise, high mode, estimate (pn_high_stretch)
+     - -116 dBc/Hz max
+     - -116.8 dBc/Hz
+     - fast
+     - 0.771 dB
+     - model on the extracted core and tail
    * - tail noise at 2f0 below the same tail undegenerated, high mode (tail_noise_high)
      - 12 dB min
-     - 13.90 dB
+     - 13.66 dB
      - fast
-     - 1.90 dB
-     - schematic
+     - 1.662 dB
+     - extracted tail
    * - the same, low mode (tail_noise_low)
      - 8 dB min
-     - 10.21 dB
+     - 9.336 dB
      - fast
-     - 2.21 dB
-     - schematic
+     - 1.336 dB
+     - extracted tail
    * - peak core V_CE, high mode (vce_peak)
      - 1.45 V max
-     - 0.968 V
+     - 0.970 V
      - slow
-     - 0.48 V
-     - extracted core
+     - 0.480 V
+     - extracted core, tail and buffer
    * - peak forward core V_BC, high mode (vbc_peak)
      - 0.5 V max
-     - 0.419 V
+     - 0.421 V
      - fast
-     - 81.1 mV
-     - extracted core
-   * - the same, ff, 1.65 V, -20 C, iref +5 % (vbc_fast_cold_iref_high)
-     - 0.5 V max
-     - 0.469 V
-     - fast, cold
-     - 30.9 mV
-     - extracted core
+     - 0.079 V
+     - extracted core, tail and buffer
    * - V_BC with mismatch, 10 samples at tt (vbc_mismatch)
      - 0.5 V max
-     - 0.418 V
-     - tt, 10 samples
-     - 82.0 mV
-     - extracted core
-   * - least tail V_CE over the cycle, high mode (tail_vce)
-     - 0.3 V min
-     - 0.330 V
-     - slow
-     - 30.2 mV
-     - extracted core
+     - 0.417 V
+     - tt sample 5
+     - 0.083 V
+     - extracted core, tail and buffer
    * - supply current, high mode (idd_high)
      - 7.5 mA max
-     - 4.03 mA
+     - 4.040 mA
      - tt
-     - 3.47 mA
-     - extracted core
+     - 3.460 mA
+     - extracted core, tail and buffer
    * - supply current, low mode (idd_low)
      - 3.2 mA max
-     - 2.01 mA
+     - 2.024 mA
      - tt
-     - 1.19 mA
-     - extracted core
-   * - prescaler drive, weaker mode (function_typ, function)
-     - 300 mVpp min
-     - 446 mVpp
-     - fast
-     - 146 mVpp
-     - extracted core
-   * - phase noise at 1 MHz, high mode (pn_high), estimate
-     - -112 dBc/Hz max
-     - -117.0 dBc/Hz
-     - fast
-     - 5.0 dB
-     - model
-   * - phase noise at 1 MHz, low mode (pn_low), estimate
-     - -102 dBc/Hz max
-     - -108.5 dBc/Hz
-     - fast
-     - 6.5 dB
-     - model
-   * - stretch: phase noise, high mode (pn_high_stretch), estimate
-     - -116 dBc/Hz max
-     - -117.0 dBc/Hz
-     - fast
-     - 1.0 dB
-     - model
+     - 1.176 mA
+     - extracted core, tail and buffer
    * - model swing against the transistors (model_swing)
      - 15 % max
-     - 5.5 %
+     - 6.428 %
      - fast
-     - 9.5 %
-     - model against extracted core
-   * - detector load on the tank, resistance (det_load_r)
-     - 45 kOhm min
-     - 2395 kOhm
-     - slow
-     - 2350 kOhm
-     - schematic
-   * - detector load on the tank, capacitance (det_load_c)
-     - 15 fF max
-     - 2.62 fF
-     - slow
-     - 12.4 fF
-     - schematic
-   * - detector supply current (det_current)
-     - 60 uA max
-     - 48.2 uA
+     - 8.572 %
+     - model on the extracted core and tail
+   * - prescaler drive, weaker mode, tt (function_typ)
+     - 300 mVpp min
+     - 494.1 mVpp
+     - tt
+     - 194.1 mVpp
+     - extracted core, tail and buffer
+   * - prescaler drive, weaker mode (function)
+     - 300 mVpp min
+     - 429.7 mVpp
      - fast
-     - 11.8 uA
-     - schematic
-   * - comparator supply current (cmp_current)
-     - 30 uA max
-     - 16.1 uA
-     - fast
-     - 13.9 uA
-     - schematic
-   * - wrong comparator decisions (cmp_decisions)
-     - 0 max
-     - 0
-     - tt
-     - 0
-     - schematic
-   * - clock fall to decision (cmp_delay)
-     - 12 ns max
-     - 13.7 ns
-     - slow
-     - missed by 1.7 ns
-     - schematic
-   * - detector settling after a swing step (det_settle)
-     - 10 ns max
-     - 8.8 ns
-     - slow
-     - 1.2 ns
-     - schematic
-   * - high target against the weakest swing (th_high_below_weakest)
-     - 334 mV max
-     - 360 mV
-     - slow
-     - missed by 25.8 mV
-     - schematic
-   * - low target against the weakest swing (th_low_below_weakest)
-     - 245 mV max
-     - 265 mV
-     - slow
-     - missed by 19.9 mV
-     - schematic
-   * - level_up delay (shift_up)
-     - 2 ns max
-     - 1.27 ns
-     - slow
-     - 0.73 ns
-     - schematic
-   * - level_dn delay (shift_down)
-     - 2 ns max
-     - 1.19 ns
-     - slow
-     - 0.81 ns
-     - schematic
-   * - level_up static current (shift_static_up)
-     - 1 uA max
-     - 0.022 uA
-     - fast
-     - 0.98 uA
-     - schematic
-   * - level_dn static current (shift_static_down)
-     - 1 uA max
-     - 0.00022 uA
-     - fast
-     - 1.00 uA
-     - schematic
-   * - regulated wake, en to ready and settled, low target (t_ready)
-     - 400 ns max
-     - 249.8 ns
-     - slow
-     - 150.2 ns
-     - extracted core, controller RTL
-   * - the same, ss, 1.35 V, 85 C, iref -5 % (t_ready_slow_hot_iref_low)
-     - 400 ns max
-     - 281.0 ns
-     - slow, hot
-     - 119.0 ns
-     - extracted core, controller RTL
-   * - code changes after ready in the wake (wake_changes)
-     - 0 max
-     - 0
-     - tt
-     - 0
-     - extracted core, controller RTL
-   * - rises of ready in the wake (wake_ready_rises)
-     - 1 max
-     - 1
-     - tt
-     - 0
-     - extracted core, controller RTL
-   * - hi 0 to 1 to ready and settled (t_reswitch)
-     - 400 ns max
-     - 256.5 ns
-     - tt
-     - 143.5 ns
-     - extracted core, controller RTL
-   * - band 7 to 6 to ready and settled (t_reswitch_band)
-     - 400 ns max
-     - 256.5 ns
-     - tt
-     - 143.5 ns
-     - extracted core, controller RTL
-   * - code changes after ready, reg_switch (switch_changes)
-     - 0 max
-     - 0
-     - tt
-     - 0
-     - extracted core, controller RTL
-   * - code changes after ready, reg_band (band_switch_changes)
-     - 0 max
-     - 0
-     - tt
-     - 0
-     - extracted core, controller RTL
-   * - most rises of ready in a window, reg_switch (switch_ready_rises)
-     - 1 max
-     - 1
-     - tt
-     - 0
-     - extracted core, controller RTL
-   * - most rises of ready in a window, reg_band (band_ready_rises)
-     - 1 max
-     - 1
-     - tt
-     - 0
-     - extracted core, controller RTL
-   * - supply current, regulated high target (idd_reg_high)
-     - 7.5 mA max
-     - 3.22 mA
-     - tt
-     - 4.28 mA
-     - extracted core, controller RTL
-   * - supply current, regulated low target (idd_reg_low)
-     - 3.2 mA max
-     - 2.80 mA
-     - tt
-     - 0.40 mA
-     - extracted core, controller RTL
-   * - peak forward V_BC over a regulated wake, ff, 1.65 V, -20 C, iref +5 % (vbc_wake)
-     - 0.5 V max
-     - 0.425 V
-     - fast, cold
-     - 75.5 mV
-     - extracted core, controller RTL
-   * - the same in fixed high mode (vbc_wake_fixed)
-     - 0.5 V max
-     - 0.426 V
-     - fast, cold
-     - 73.9 mV
-     - extracted core
+     - 129.7 mVpp
+     - extracted core, tail and buffer
    * - controller against its cycle model, RTL and netlist (logic_bench)
      - 0 max
      - 0
@@ -606,7 +429,7 @@ from .noise and the model, and is labelled so. The margin is that of the worst c
      - 0
      - tt
      - 0
-     - RTL
+     - RTL and netlist
    * - routing violations (flow_routed)
      - 0 max
      - 0
@@ -616,34 +439,241 @@ from .noise and the model, and is labelled so. The margin is that of the worst c
    * - setup slack, slow Liberty (flow_setup_slow)
      - 0 ns min
      - 9.115 ns
-     - slow
-     - 9.12 ns
+     - tt
+     - 9.115 ns
      - routed netlist
    * - hold slack, slow Liberty (flow_hold_slow)
      - 0 ns min
      - 0.262 ns
-     - slow
-     - 0.26 ns
+     - tt
+     - 0.262 ns
      - routed netlist
    * - setup slack, fast Liberty (flow_setup_fast)
      - 0 ns min
      - 9.995 ns
-     - fast
-     - 9.99 ns
+     - tt
+     - 9.995 ns
      - routed netlist
    * - hold slack, fast Liberty (flow_hold_fast)
      - 0 ns min
      - 0.111 ns
-     - fast
-     - 0.11 ns
+     - tt
+     - 0.111 ns
      - routed netlist
+   * - hi 0 to 1 to ready and settled (t_reswitch)
+     - 400 ns max
+     - 253.5 ns
+     - tt
+     - 146.5 ns
+     - extracted core, tail and buffer, controller RTL
+   * - band 7 to 6 to ready and settled (t_reswitch_band)
+     - 400 ns max
+     - 266.0 ns
+     - tt
+     - 134.0 ns
+     - extracted core, tail and buffer, controller RTL
+   * - code changes after ready in the wake and after the hi change (switch_changes)
+     - 0 max
+     - 0
+     - tt
+     - 0
+     - extracted core, tail and buffer, controller RTL
+   * - code changes after ready after the band change (band_switch_changes)
+     - 0 max
+     - 0
+     - tt
+     - 0
+     - extracted core, tail and buffer, controller RTL
+   * - supply current, regulated high target (idd_reg_high)
+     - 7.5 mA max
+     - 3.223 mA
+     - tt
+     - 4.277 mA
+     - extracted core, tail and buffer, controller RTL
+   * - supply current, regulated low target (idd_reg_low)
+     - 3.2 mA max
+     - 2.410 mA
+     - tt
+     - 0.790 mA
+     - extracted core, tail and buffer, controller RTL
+   * - the same, ss, 1.35 V, 85 C, iref -5 % (t_ready_slow_hot_iref_low)
+     - 400 ns max
+     - 312.3 ns
+     - slow iref -5 % 85 C
+     - 87.75 ns
+     - extracted core, tail and buffer, controller RTL
+   * - code changes after ready, ss, 1.35 V, 85 C, iref -5 % (wake_changes_slow_hot_iref_low)
+     - 0 max
+     - 0
+     - slow iref -5 % 85 C
+     - 0
+     - extracted core, tail and buffer, controller RTL
+   * - rises of ready in the wake, ss, 1.35 V, 85 C, iref -5 % (wake_ready_rises_slow_hot_iref_low)
+     - 1 max
+     - 1
+     - slow iref -5 % 85 C
+     - 0
+     - extracted core, tail and buffer, controller RTL
+   * - regulated wake, en to ready and settled, low target (t_ready)
+     - 400 ns max
+     - 280.9 ns
+     - tt
+     - 119.1 ns
+     - extracted core, tail and buffer, controller RTL
+   * - code changes after ready in the wake (wake_changes)
+     - 0 max
+     - 0
+     - tt
+     - 0
+     - extracted core, tail and buffer, controller RTL
+   * - rises of ready in the wake (wake_ready_rises)
+     - 1 max
+     - 1
+     - tt
+     - 0
+     - extracted core, tail and buffer, controller RTL
+   * - most rises of ready in the wake and after the hi change (switch_ready_rises)
+     - 1 max
+     - 1
+     - tt
+     - 0
+     - extracted core, tail and buffer, controller RTL
+   * - rises of ready after the band change (band_ready_rises)
+     - 1 max
+     - 1
+     - tt
+     - 0
+     - extracted core, tail and buffer, controller RTL
+   * - peak forward V_BC over a regulated wake, ff, 1.65 V, -20 C, iref +5 % (vbc_wake)
+     - 0.5 V max
+     - 0.429 V
+     - fast iref +5 % -20 C
+     - 0.071 V
+     - extracted core, tail and buffer, controller RTL
+   * - the same in fixed high mode (vbc_wake_fixed)
+     - 0.5 V max
+     - 0.430 V
+     - fast iref +5 % -20 C
+     - 0.070 V
+     - extracted core, tail and buffer
+   * - least adjacent-band overlap of the tank, core off (tank_overlap)
+     - 1 MHz min
+     - 26.05 MHz
+     - slow
+     - 25.05 MHz
+     - extracted core, tail and buffer
+   * - the same, ff, 1.65 V, -20 C, iref +5 % (vbc_fast_cold_iref_high)
+     - 0.5 V max
+     - 0.472 V
+     - fast iref +5 % -20 C
+     - 0.028 V
+     - extracted core, tail and buffer
+   * - the same, ss, 1.35 V, 85 C, iref -5 % (startup_slow_hot_iref_low)
+     - 300 ns max
+     - 139.7 ns
+     - slow iref -5 % 85 C
+     - 160.3 ns
+     - extracted core, tail and buffer
+   * - least tail V_CE over the cycle, high mode (tail_vce)
+     - 0.3 V min
+     - 0.330 V
+     - slow
+     - 0.030 V
+     - extracted core, tail and buffer
+   * - detector load on the tank, resistance (det_load_r)
+     - 45 kOhm min
+     - 2349.6 kOhm
+     - slow
+     - 2304.6 kOhm
+     - schematic
+   * - detector load on the tank, capacitance (det_load_c)
+     - 15 fF max
+     - 2.618 fF
+     - slow
+     - 12.38 fF
+     - schematic
+   * - detector supply current (det_current)
+     - 60 uA max
+     - 48.22 uA
+     - fast
+     - 11.78 uA
+     - schematic
+   * - comparator supply current (cmp_current)
+     - 30 uA max
+     - 25.71 uA
+     - fast
+     - 4.287 uA
+     - schematic
+   * - wrong comparator decisions (cmp_decisions)
+     - 0 max
+     - 0
+     - tt
+     - 0
+     - schematic
+   * - clock fall to decision (cmp_delay)
+     - 12 ns max
+     - 6.403 ns
+     - slow
+     - 5.597 ns
+     - schematic
+   * - detector settling after a swing step (det_settle)
+     - 10 ns max
+     - 8.796 ns
+     - slow
+     - 1.204 ns
+     - schematic
+   * - high target against the weakest swing (th_high_below_weakest)
+     - 334 mV max
+     - 322.8 mV
+     - slow
+     - 11.25 mV
+     - schematic
+   * - low target against the weakest swing (th_low_below_weakest)
+     - 245 mV max
+     - 236.3 mV
+     - slow
+     - 8.736 mV
+     - schematic
+   * - low target's threshold error with mismatch, 10 samples at tt (th_error_low)
+     - 0.25 max
+     - not measured
+     - 
+     - missed
+     - schematic
+   * - high target's threshold error with mismatch, 10 samples at tt (th_error_high)
+     - 0.25 max
+     - not measured
+     - 
+     - missed
+     - schematic
+   * - level_up delay (shift_up)
+     - 2 ns max
+     - 1.275 ns
+     - slow
+     - 0.725 ns
+     - schematic
+   * - level_dn delay (shift_down)
+     - 2 ns max
+     - 1.185 ns
+     - slow
+     - 0.815 ns
+     - schematic
+   * - level_up static current (shift_static_up)
+     - 1 uA max
+     - 0.022 uA
+     - fast
+     - 0.978 uA
+     - schematic
+   * - level_dn static current (shift_static_down)
+     - 1 uA max
+     - 0.00022 uA
+     - fast
+     - 1.000 uA
+     - schematic
 
-The three misses are the high and low targets against the weakest swing and the comparator's
-delay, all at the slow corner; doc/failures.rst gives their causes. doc/crossings.rst gives the
-fixed-mode benches at the twelve crossings of the ranges, from a run before the detector was
-attached to the tank, where the thinnest margins are the low-mode prescaler drive at ss, 1.35 V,
-85 C with iref 5 % low (304 mVpp) and the tail V_CE at ss, 1.35 V, -20 C with iref 5 % high
-(0.321 V).
+The two unmet rows are the low and high targets' threshold error with mismatch; doc/failures.rst
+gives the cause and three attempts. doc/crossings.rst gives the benches at the twelve crossings of
+the ranges.
 
 Phase noise
 -----------
@@ -847,16 +877,16 @@ the least tail noise, the mean of bands 0 and 7:
      - tail_rid_noise_high, extracted (12 dB min)
    * - tt
      - 5.480 GHz
-     - {{tail_rid:tail.high_f_null_ghz@tt|3}} GHz
-     - {{tail_rid:tail.high_db@tt|2}} dB
+     - 4.711 GHz
+     - 14.44 dB
    * - slow
      - 5.293 GHz
-     - {{tail_rid:tail.high_f_null_ghz@slow|3}} GHz
-     - {{tail_rid:tail.high_db@slow|2}} dB
+     - 4.605 GHz
+     - 15.31 dB
    * - fast
      - 5.715 GHz
-     - {{tail_rid:tail.high_f_null_ghz@fast|3}} GHz
-     - {{tail_rid:tail.high_db@fast|2}} dB
+     - 4.830 GHz
+     - 13.66 dB
 
 The schematic figures come from ``signoff sim signoff/tail_rid.toml tail --schematic``; with the
 schematic the resonance lay above the band's 2f0 (4.70 to 5.06 GHz), and the drawing brings it
@@ -868,8 +898,8 @@ into the band.
 
 The pair and its loads mirror about the vertical centre line, and each coupling cap sits beside
 its transistor with its top plate on the base. The extracted buffer drives the prescaler input
-with {{cml_buf:buf.drive_mvpp@tt|0}}, {{cml_buf:buf.drive_mvpp@slow|0}} and
-{{cml_buf:buf.drive_mvpp@fast|0}} mVpp at tt, slow and fast from the low-mode swing at the band's
+with 499, 536 and
+442 mVpp at tt, slow and fast from the low-mode swing at the band's
 top carrier (cml_buf_drive, 300 mVpp min).
 
 Schematics

@@ -257,8 +257,9 @@ test that covers it.
        near 2 to 4 MOhm and 2.6 fF at every corner, with en high and low. The detector stays on the
        tank in the fixed mode, so every fixed-mode bench carries it.
      - rows det_load_r and det_load_c (detector bench, at 0.2 and 0.35 V and with en low, every
-       corner); the fixed-mode rows run with the detector attached, and doc/crossings.rst gives
-       the low-mode prescaler drive at ss, 1.35 V, 85 C, iref -5 % with it.
+       corner); the fixed-mode rows run with the detector attached. doc/crossings.rst gives the
+       low-mode prescaler drive at ss, 1.35 V, 85 C, iref -5 % with it: 292.7 mVpp against 300,
+       unmet and listed in signoff/pending.
    * - DR25
      - Time to ready was one period over the budget at the weakest case: each trial takes two
        periods, and the settle step took two more, so en 21.9 ns after a rising edge with 150 ns of
@@ -300,15 +301,14 @@ Status
 ------
 
 In the signoff run recorded in the README, every bench named above ran at the tt, slow and fast
-corners, on the extracted core where the row asks for it, and its rows were met. DR5 and DR8 are
-closed by the model bench and its tests. doc/crossings.rst records the crossing runs, which were made
-before the always-on unit went from 7 to 6 npn and were not repeated; the rows of signoff/vco.toml
-at the binding crossings (vbc_fast_cold_iref_high, startup_slow_hot_iref_low) ran with the new unit.
+corners, with the core, the tail and the buffer extracted where the row asks for it, and its rows
+were met, except th_error_low and th_error_high (DR21), which stand in signoff/pending with three
+recorded attempts. DR5 and DR8 are closed by the model bench and its tests. doc/crossings.rst
+records the crossing runs of ``make crossings``.
 
-For DR9, the whole .ci/run on a fresh clone took 1407 s of wall time on 8 cores: 1358 s and
-101 CPU-minutes for signoff/vco.toml with its three faults, and 37 s for signoff/vco_core.toml. In
-the run before it, with the same figures, the model bench took 246 to 316 s a corner with two
-workers.
+For DR9, the whole .ci/run on a fresh clone is held to 30 minutes on 8 cores and 180 CPU-minutes;
+the README gives the times of the recorded run, and doc/failures.rst how the benches were cut to
+fit them.
 
 Two figures of the plan were changed in the design, and no limit depends on either. In core-only
 AC runs of the schematic, the band bank's Q when on is 30 at tt (24 at the slow corner) instead of

@@ -15,8 +15,10 @@ BENCHES = {
     "tuning": {"deck": "sweeps/tuning.sp", "minutes": 40},
     "tail_sweep": {"deck": "sweeps/tail_sweep.sp", "minutes": 5},
     "startup_sweep": {"deck": "benches/startup.sp", "post": "python3 benches/startup_post.py", "minutes": 30},
-    "pn_sweep": {"command": "python3 -m model.sweep", "cell": ["vco_core", "tail_rid", "bias_dac", "cml_buf"],
-                 "minutes": 20},
+    "pn_sweep": {"command": "python3 -m model.sweep",
+                 "cell": ["vco_core", "tail_rid", "bias_dac", "cml_buf", "amp_det", "amp_cmp", "level_up", "level_dn",
+                          "code_sel", "sg13g2_buf_1", "sg13g2_buf_2", "sg13g2_tiehi", "sg13g2_tielo", "sg13g2_inv_1"],
+                 "minutes": 40},
 }
 
 

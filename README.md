@@ -41,7 +41,7 @@ held code, at the target or at the alive floor.
 
 ## Results
 
-Figures from the `.ci/run` of CIDATE on a fresh clone, which took CIWALL s on 8 cores and CICPU
+Figures from the `.ci/run` of 2026-12-25 on a fresh clone, which took 1610 s on 8 cores and 158
 CPU-minutes. `signoff run signoff/vco.toml` ended SIGNOFF OPEN: every failing item is in
 signoff/pending, where the two rows of the targets' threshold error with mismatch stand unmet.
 `signoff run` of vco_core.toml, tail_rid.toml and cml_buf.toml (DRC, LVS and each block's locked
@@ -62,104 +62,76 @@ crossings of the specification's ranges.
 
 | Row | Limit | tt | slow | fast | Worst margin | View |
 |---|---|---|---|---|---|---|
-| lowest carrier, each mode (band_low) | 2.35 GHz max | 2.223 | 2.142 | 2.317 | 33.4 MHz | extracted core |
-| highest carrier, each mode (band_high) | 2.53 GHz min | 2.713 | 2.627 | 2.810 | 97.1 MHz | extracted core |
-| least adjacent-band overlap (band_overlap) | 1 MHz min | 32.5 | 26.3 | 39.4 | 25.3 MHz | extracted core |
-| least adjacent-band overlap of the tank, core off (tank_overlap) | 1 MHz min | 32.2 | 26.1 | 38.9 | 25.1 MHz | extracted core |
-| start-up to within 10 %, low mode (startup) | 300 ns max | 101.2 | 113.0 | 87.3 | 187.0 ns | extracted core |
-| the same, ss, 1.35 V, 85 C, iref -5 % (startup_slow_hot_iref_low) | 300 ns max |  | 139.8 |  | 160.2 ns | extracted core |
-| tail noise at 2f0 below the same tail undegenerated, high mode (tail_noise_high) | 12 dB min | 14.78 | 15.71 | 13.90 | 1.90 dB | schematic |
-| the same, low mode (tail_noise_low) | 8 dB min | 10.90 | 11.56 | 10.21 | 2.21 dB | schematic |
-| peak core V_CE, high mode (vce_peak) | 1.45 V max | 0.916 | 0.968 | 0.854 | 0.48 V | extracted core |
-| peak forward core V_BC, high mode (vbc_peak) | 0.5 V max | 0.406 | 0.405 | 0.419 | 81.1 mV | extracted core |
-| the same, ff, 1.65 V, -20 C, iref +5 % (vbc_fast_cold_iref_high) | 0.5 V max |  |  | 0.469 | 30.9 mV | extracted core |
-| V_BC with mismatch, 10 samples at tt (vbc_mismatch) | 0.5 V max | 0.418 worst |  |  | 82.0 mV | extracted core |
-| least tail V_CE over the cycle, high mode (tail_vce) | 0.3 V min | 0.540 | 0.330 | 0.762 | 30.2 mV | extracted core |
-| supply current, high mode (idd_high) | 7.5 mA max | 4.03 |  |  | 3.47 mA | extracted core |
-| supply current, low mode (idd_low) | 3.2 mA max | 2.01 |  |  | 1.19 mA | extracted core |
-| prescaler drive, weaker mode (function_typ, function) | 300 mVpp min | 508 | 553 | 446 | 146 mVpp | extracted core |
-| phase noise at 1 MHz, high mode (pn_high), estimate | -112 dBc/Hz max | -118.1 | -119.3 | -117.0 | 5.0 dB | model |
-| phase noise at 1 MHz, low mode (pn_low), estimate | -102 dBc/Hz max | -109.9 | -111.2 | -108.5 | 6.5 dB | model |
-| stretch: phase noise, high mode (pn_high_stretch), estimate | -116 dBc/Hz max | -118.1 | -119.3 | -117.0 | 1.0 dB | model |
-| model swing against the transistors (model_swing) | 15 % max | 4.6 | 3.9 | 5.5 | 9.5 % | model against extracted core |
-| detector load on the tank, resistance (det_load_r) | 45 kOhm min | 3107 | 2395 | 4612 | 2350 kOhm | schematic |
-| detector load on the tank, capacitance (det_load_c) | 15 fF max | 2.32 | 2.62 | 2.02 | 12.4 fF | schematic |
-| detector supply current (det_current) | 60 uA max | 47.0 | 44.6 | 48.2 | 11.8 uA | schematic |
-| comparator supply current (cmp_current) | 30 uA max | 12.6 | 9.2 | 16.1 | 13.9 uA | schematic |
-| wrong comparator decisions (cmp_decisions) | 0 max | 0 | 0 | 0 | 0 | schematic |
-| clock fall to decision (cmp_delay) | 12 ns max | 6.2 | 13.7 | 4.2 | missed by 1.7 ns | schematic |
-| detector settling after a swing step (det_settle) | 10 ns max | 8.6 | 8.8 | 8.5 | 1.2 ns | schematic |
-| high target against the weakest swing (th_high_below_weakest) | 334 mV max | 328 | 360 | 320 | missed by 25.8 mV | schematic |
-| low target against the weakest swing (th_low_below_weakest) | 245 mV max | 235 | 265 | 236 | missed by 19.9 mV | schematic |
-| level_up delay (shift_up) | 2 ns max | 0.86 | 1.27 | 0.68 | 0.73 ns | schematic |
-| level_dn delay (shift_down) | 2 ns max | 0.62 | 1.19 | 0.44 | 0.81 ns | schematic |
-| level_up static current (shift_static_up) | 1 uA max | 0.00018 | 7.5e-07 | 0.022 | 0.98 uA | schematic |
-| level_dn static current (shift_static_down) | 1 uA max | 2.1e-05 | 2e-06 | 0.00022 | 1.00 uA | schematic |
-| regulated wake, en to ready and settled, low target (t_ready) | 400 ns max | 218.4 | 249.8 | 218.4 | 150.2 ns | extracted core, controller RTL |
-| the same, ss, 1.35 V, 85 C, iref -5 % (t_ready_slow_hot_iref_low) | 400 ns max |  | 281.0 |  | 119.0 ns | extracted core, controller RTL |
-| code changes after ready in the wake (wake_changes) | 0 max | 0 | 0 | 0 | 0 | extracted core, controller RTL |
-| rises of ready in the wake (wake_ready_rises) | 1 max | 1 | 1 | 1 | 0 | extracted core, controller RTL |
-| hi 0 to 1 to ready and settled (t_reswitch) | 400 ns max | 256.5 |  |  | 143.5 ns | extracted core, controller RTL |
-| band 7 to 6 to ready and settled (t_reswitch_band) | 400 ns max | 256.5 |  |  | 143.5 ns | extracted core, controller RTL |
-| code changes after ready, reg_switch (switch_changes) | 0 max | 0 |  |  | 0 | extracted core, controller RTL |
-| code changes after ready, reg_band (band_switch_changes) | 0 max | 0 |  |  | 0 | extracted core, controller RTL |
-| most rises of ready in a window, reg_switch (switch_ready_rises) | 1 max | 1 |  |  | 0 | extracted core, controller RTL |
-| most rises of ready in a window, reg_band (band_ready_rises) | 1 max | 1 |  |  | 0 | extracted core, controller RTL |
-| supply current, regulated high target (idd_reg_high) | 7.5 mA max | 3.22 |  |  | 4.28 mA | extracted core, controller RTL |
-| supply current, regulated low target (idd_reg_low) | 3.2 mA max | 2.80 |  |  | 0.40 mA | extracted core, controller RTL |
-| peak forward V_BC over a regulated wake, ff, 1.65 V, -20 C, iref +5 % (vbc_wake) | 0.5 V max |  |  | 0.425 | 75.5 mV | extracted core, controller RTL |
-| the same in fixed high mode (vbc_wake_fixed) | 0.5 V max |  |  | 0.426 | 73.9 mV | extracted core |
+| lowest carrier, each mode (band_low) | 2.35 GHz max | 2.225 | 2.143 | 2.318 | 32.01 MHz | extracted core, tail and buffer |
+| highest carrier, each mode (band_high) | 2.53 GHz min | 2.713 | 2.627 | 2.809 | 97.24 MHz | extracted core, tail and buffer |
+| least adjacent-band overlap (band_overlap) | 1 MHz min | 32.60 | 26.37 | 39.45 | 25.37 MHz | extracted core, tail and buffer |
+| start-up to within 10 %, low mode (startup) | 300 ns max | 101.9 | 114.0 | 87.79 | 186.0 ns | extracted core, tail and buffer |
+| phase noise at 1 MHz, high mode, estimate (pn_high) | -112 dBc/Hz max | -117.9 | -119.2 | -116.8 | 4.771 dB | model on the extracted core and tail |
+| phase noise at 1 MHz, low mode, estimate (pn_low) | -102 dBc/Hz max | -109.7 | -111.1 | -108.2 | 6.219 dB | model on the extracted core and tail |
+| stretch: phase noise, high mode, estimate (pn_high_stretch) | -116 dBc/Hz max | -117.9 | -119.2 | -116.8 | 0.771 dB | model on the extracted core and tail |
+| tail noise at 2f0 below the same tail undegenerated, high mode (tail_noise_high) | 12 dB min | 14.44 | 15.31 | 13.66 | 1.662 dB | extracted tail |
+| the same, low mode (tail_noise_low) | 8 dB min | 9.853 | 10.48 | 9.336 | 1.336 dB | extracted tail |
+| peak core V_CE, high mode (vce_peak) | 1.45 V max | 0.918 | 0.970 | 0.855 | 0.480 V | extracted core, tail and buffer |
+| peak forward core V_BC, high mode (vbc_peak) | 0.5 V max | 0.410 | 0.409 | 0.421 | 0.079 V | extracted core, tail and buffer |
+| V_BC with mismatch, 10 samples at tt (vbc_mismatch) | 0.5 V max | 0.417 worst |  |  | 0.083 V | extracted core, tail and buffer |
+| supply current, high mode (idd_high) | 7.5 mA max | 4.040 |  |  | 3.460 mA | extracted core, tail and buffer |
+| supply current, low mode (idd_low) | 3.2 mA max | 2.024 |  |  | 1.176 mA | extracted core, tail and buffer |
+| model swing against the transistors (model_swing) | 15 % max | 5.530 | 4.740 | 6.428 | 8.572 % | model on the extracted core and tail |
+| prescaler drive, weaker mode, tt (function_typ) | 300 mVpp min | 494.1 |  |  | 194.1 mVpp | extracted core, tail and buffer |
+| prescaler drive, weaker mode (function) | 300 mVpp min | 494.1 | 539.9 | 429.7 | 129.7 mVpp | extracted core, tail and buffer |
 | controller against its cycle model, RTL and netlist (logic_bench) | 0 max | 0 |  |  | 0 | RTL and netlist |
-| unknown outputs in the reset test (logic_reset) | 0 max | 0 |  |  | 0 | RTL |
+| unknown outputs in the reset test (logic_reset) | 0 max | 0 |  |  | 0 | RTL and netlist |
 | routing violations (flow_routed) | 0 max | 0 |  |  | 0 | routed netlist |
-| setup slack, slow Liberty (flow_setup_slow) | 0 ns min |  | 9.115 |  | 9.12 ns | routed netlist |
-| hold slack, slow Liberty (flow_hold_slow) | 0 ns min |  | 0.262 |  | 0.26 ns | routed netlist |
-| setup slack, fast Liberty (flow_setup_fast) | 0 ns min |  |  | 9.995 | 9.99 ns | routed netlist |
-| hold slack, fast Liberty (flow_hold_fast) | 0 ns min |  |  | 0.111 | 0.11 ns | routed netlist |
+| setup slack, slow Liberty (flow_setup_slow) | 0 ns min | 9.115 |  |  | 9.115 ns | routed netlist |
+| hold slack, slow Liberty (flow_hold_slow) | 0 ns min | 0.262 |  |  | 0.262 ns | routed netlist |
+| setup slack, fast Liberty (flow_setup_fast) | 0 ns min | 9.995 |  |  | 9.995 ns | routed netlist |
+| hold slack, fast Liberty (flow_hold_fast) | 0 ns min | 0.111 |  |  | 0.111 ns | routed netlist |
+| hi 0 to 1 to ready and settled (t_reswitch) | 400 ns max | 253.5 | 222.3 | 253.4 | 146.5 ns | extracted core, tail and buffer, controller RTL |
+| band 7 to 6 to ready and settled (t_reswitch_band) | 400 ns max | 266.0 | 234.8 | 265.9 | 134.0 ns | extracted core, tail and buffer, controller RTL |
+| code changes after ready in the wake and after the hi change (switch_changes) | 0 max | 0 | 0 | 0 | 0 | extracted core, tail and buffer, controller RTL |
+| code changes after ready after the band change (band_switch_changes) | 0 max | 0 | 0 | 0 | 0 | extracted core, tail and buffer, controller RTL |
+| supply current, regulated high target (idd_reg_high) | 7.5 mA max | 3.223 |  |  | 4.277 mA | extracted core, tail and buffer, controller RTL |
+| supply current, regulated low target (idd_reg_low) | 3.2 mA max | 2.410 |  |  | 0.790 mA | extracted core, tail and buffer, controller RTL |
+| the same, ss, 1.35 V, 85 C, iref -5 % (t_ready_slow_hot_iref_low) | 400 ns max |  | 312.3 |  | 87.75 ns | extracted core, tail and buffer, controller RTL |
+| code changes after ready, ss, 1.35 V, 85 C, iref -5 % (wake_changes_slow_hot_iref_low) | 0 max |  | 0 |  | 0 | extracted core, tail and buffer, controller RTL |
+| rises of ready in the wake, ss, 1.35 V, 85 C, iref -5 % (wake_ready_rises_slow_hot_iref_low) | 1 max |  | 1 |  | 0 | extracted core, tail and buffer, controller RTL |
+| regulated wake, en to ready and settled, low target (t_ready) | 400 ns max | 280.9 | 249.8 | 249.7 | 119.1 ns | extracted core, tail and buffer, controller RTL |
+| code changes after ready in the wake (wake_changes) | 0 max | 0 | 0 | 0 | 0 | extracted core, tail and buffer, controller RTL |
+| rises of ready in the wake (wake_ready_rises) | 1 max | 1 | 1 | 1 | 0 | extracted core, tail and buffer, controller RTL |
+| most rises of ready in the wake and after the hi change (switch_ready_rises) | 1 max | 1 | 1 | 1 | 0 | extracted core, tail and buffer, controller RTL |
+| rises of ready after the band change (band_ready_rises) | 1 max | 1 | 1 | 1 | 0 | extracted core, tail and buffer, controller RTL |
+| peak forward V_BC over a regulated wake, ff, 1.65 V, -20 C, iref +5 % (vbc_wake) | 0.5 V max |  |  | 0.429 | 0.071 V | extracted core, tail and buffer, controller RTL |
+| the same in fixed high mode (vbc_wake_fixed) | 0.5 V max |  |  | 0.430 | 0.070 V | extracted core, tail and buffer |
+| least adjacent-band overlap of the tank, core off (tank_overlap) | 1 MHz min | 32.21 | 26.05 | 38.91 | 25.05 MHz | extracted core, tail and buffer |
+| the same, ff, 1.65 V, -20 C, iref +5 % (vbc_fast_cold_iref_high) | 0.5 V max |  |  | 0.472 | 0.028 V | extracted core, tail and buffer |
+| the same, ss, 1.35 V, 85 C, iref -5 % (startup_slow_hot_iref_low) | 300 ns max |  | 139.7 |  | 160.3 ns | extracted core, tail and buffer |
+| least tail V_CE over the cycle, high mode (tail_vce) | 0.3 V min | 0.540 | 0.330 | 0.762 | 0.030 V | extracted core, tail and buffer |
+| detector load on the tank, resistance (det_load_r) | 45 kOhm min | 3242.6 | 2349.6 | 4329.5 | 2304.6 kOhm | schematic |
+| detector load on the tank, capacitance (det_load_c) | 15 fF max | 2.318 | 2.618 | 2.022 | 12.38 fF | schematic |
+| detector supply current (det_current) | 60 uA max | 47.01 | 44.57 | 48.22 | 11.78 uA | schematic |
+| comparator supply current (cmp_current) | 30 uA max | 18.14 | 11.61 | 25.71 | 4.287 uA | schematic |
+| wrong comparator decisions (cmp_decisions) | 0 max | 0 | 0 | 0 | 0 | schematic |
+| clock fall to decision (cmp_delay) | 12 ns max | 4.215 | 6.403 | 3.599 | 5.597 ns | schematic |
+| detector settling after a swing step (det_settle) | 10 ns max | 8.505 | 8.796 | 8.120 | 1.204 ns | schematic |
+| high target against the weakest swing (th_high_below_weakest) | 334 mV max | 290.6 | 322.8 | 291.1 | 11.25 mV | schematic |
+| low target against the weakest swing (th_low_below_weakest) | 245 mV max | 211.6 | 236.3 | 211.9 | 8.736 mV | schematic |
+| low target's threshold error with mismatch, 10 samples at tt (th_error_low) | 0.25 max | 4 of 10 beyond 0.25 |  |  | missed | schematic |
+| high target's threshold error with mismatch, 10 samples at tt (th_error_high) | 0.25 max | 3 of 10 beyond 0.25 |  |  | missed | schematic |
+| level_up delay (shift_up) | 2 ns max | 0.862 | 1.275 | 0.681 | 0.725 ns | schematic |
+| level_dn delay (shift_down) | 2 ns max | 0.623 | 1.185 | 0.437 | 0.815 ns | schematic |
+| level_up static current (shift_static_up) | 1 uA max | 0.00018 | 7.5e-07 | 0.022 | 0.978 uA | schematic |
+| level_dn static current (shift_static_down) | 1 uA max | 2.1e-05 | 2e-06 | 0.00022 | 1.000 uA | schematic |
 
 The band and stress benches run bands 0 and 7, where the worst case can lie in either, and the
 startup bench runs both as well, since band 0 starts last at the three corners and band 7 at the
 slow-hot crossing. The band edges are taken per mode, so that each mode covers the band on its
 own, and every band point must swing 0.1 Vpp or more, so that a dead tank can't pass for a
 carrier. The model bench evaluates phase noise at band 0 and vtune 1.1 V, band 4 and 0.65 V, and
-band 7 and 0.2 V; band 0 is the worst in both modes at every corner. The stress bench with 10
-mismatch samples at the fast-cold crossing with iref 5 % high gave 0.483 V at worst
-(doc/crossings.rst). At the crossings the thinnest margins are the low-mode prescaler drive at
-ss, 1.35 V, 85 C with iref 5 % low (304 mVpp against 300) and the tail V_CE at ss, 1.35 V, -20 C
-with iref 5 % high (0.321 V against 0.3); doc/crossings.rst is from a run before the detector was
-attached to the tank.
-
-## Ports
-
-| Port | Domain | Direction | Range | Function |
-|---|---|---|---|---|
-| vcc, vss | vcc | supply | 1.35 to 1.65 V | supply of every analog block, the detector, comparator and shifters included |
-| vdd_d | vdd_d | supply | 1.08 to 1.32 V | the radio's digital supply, for the controller and the shifters' thin-oxide side |
-| en | vcc | in | CMOS to vcc | 1 runs the VCO, 0 stops the core, buffer and DAC branch current and resets the controller (code 7, ready low) at once; en is low while vdd_d comes up |
-| bias[2:0] | vcc | in | CMOS to vcc | fixed mode: core current about (0.38 + 0.25 x code) mA x (1 + band/16) at tt |
-| band[2:0] | vcc | in | CMOS to vcc | band code, 0 is the highest frequency |
-| vtune | vcc | in | 0.2 to 1.1 V | fine tuning, frequency rises with vtune |
-| iref | vcc | in | 25 uA plus or minus 5 %, into the pin | bias reference |
-| reg | vdd_d | in | CMOS to vdd_d | 1 selects the regulated mode |
-| hi | vdd_d | in | CMOS to vdd_d | regulated target: 1 high (codes 4 to 7), 0 low (codes 2 to 5) |
-| clk | vdd_d | in | 32 MHz, CMOS to vdd_d | the radio's reference clock, for the controller and the comparator |
-| ready | vdd_d | out | CMOS to vdd_d | regulated mode: the code is held and the tank passed the alive floor |
-| outp, outn | vcc | out | CML, about vcc - 0.15 V | prescaler drive |
-
-## Blocks
-
-| Block | Contents |
-|---|---|
-| vco_core | npn13G2 pair as two Nx 2 halves a side, drawn A B B A between dummies; MIM taps of 400 fF and 55 fF (n about 1.2); 4 kOhm rppd base bias from vcc; six sg13_hv_svaricap devices coupled through 4 pF per side with 5 kOhm gate bias; 0.16 pF trim cap; 3-bit bank of seven MIM units (18 um coupling caps, 13 um off-state cap across the switch, 0.096 pF step) with 340 um sg13_hv_nmos switches and hv inverter drivers |
-| tail_rid | 12 npn13G2 of Nx 5 with a 19.3 Ohm ballast bypassed by 8 pF, 0.12 pF pad from base to emitter, 5 pF base decoupling behind 17 Ohm |
-| bias_dac | iref diode of 16 npn; an always-on unit of 6 npn beside binary bits of 4, 8 and 16 npn, each with 0.2 V of emitter degeneration; source-degenerated hv PMOS turnaround with band fingers of 1/16, 1/8 and 1/4; replica of 5 npn with 415 Ohm; 25 uA buffer branch; en gating |
-| cml_buf | 15 fF coupling caps, 20 kOhm base bias, npn13G2 pair (Nx 1), 0.5 mA tail of two Nx 10, 600 Ohm rppd loads |
-| ind_tank, ind_rid | lumped models: 2.0 nH, Q 10 at 2.44 GHz, centre tap; 5.0 nH, Q 5 at 4.88 GHz |
-| amp_det | two npn13G2 emitter followers (Nx 1) on cp and cn into 0.2 pF, a 0.4 V rppd level shift to vdet with 18.75 uA sinks, and a zero-swing replica whose rppd string gives the alive, low and high thresholds; bias from four units of the bias_dac diode |
-| amp_cmp | clocked comparator on vcc: one PMOS pair a threshold behind its own select switch into a resistively loaded preamplifier, a latch whose PMOS inputs drive an NMOS cross pair, and a NOR latch that holds dec through reset |
-| level_up, level_dn | vdd_d to vcc: thin-oxide input inverter on vdd_d and an hv cross-coupled pair with direct pull-ups; vcc to vdd_d: two hv inverters on vdd_d |
-| code_sel | hv NAND selector on vcc: the controller's code with reg high, the bias pins with reg low |
-| amp_ctrl | rtl/amp_ctrl.sv, the kit's 1.2 V stdcells: synchronisers for en, reg, hi and band, the alive check, the two-trial search and the hold, with the code stored inverted so that reset gives code 7 |
+band 7 and 0.2 V; band 0 is the worst in both modes at every corner. At the crossings
+(doc/crossings.rst) the low-mode prescaler drive at ss, 1.35 V, 85 C with iref 5 % low is 292.7 mVpp
+against 300 with the detector on the tank and the drawn tail and buffer, which is listed in
+signoff/pending, and the regulated benches have run at every crossing except reg_switch, which has
+run at the four hot ones.
 
 The always-on unit sets the ratio of code 7 to code 2 at 2.42, so that V_BC at the fast-cold
 crossing with iref 5 % high and low-mode start-up at the slow-hot crossing with iref 5 % low both
@@ -220,9 +192,9 @@ tail noise's least value (high_f_null_ghz, the mean of bands 0 and 7):
 
 | Corner | Null, schematic | Null, extracted | Shift | tail_rid_noise_high, extracted (12 dB min) |
 |---|---|---|---|---|
-| tt | 5.480 GHz | TAILTT | TAILSHIFTTT | TAILDBTT |
-| slow | 5.293 GHz | TAILSLOW | TAILSHIFTSLOW | TAILDBSLOW |
-| fast | 5.715 GHz | TAILFAST | TAILSHIFTFAST | TAILDBFAST |
+| tt | 5.480 GHz | 4.711 GHz | -0.769 GHz | 14.44 dB |
+| slow | 5.293 GHz | 4.605 GHz | -0.688 GHz | 15.31 dB |
+| fast | 5.715 GHz | 4.830 GHz | -0.885 GHz | 13.66 dB |
 
 The schematic figures come from `signoff sim signoff/tail_rid.toml tail --schematic` at each
 corner. The schematic's resonance lay above the band's 2f0 (4.70 to 5.06 GHz), and the drawing
@@ -237,11 +209,11 @@ mirrors about the vertical centre line.
 
 | Figure of a drawn block | vco_core | tail_rid | cml_buf | Rule |
 |---|---|---|---|---|
-| farthest point of an N+ area outside a well from a substrate tie | 12.43 um | RULETAILLU | RULEBUFLU | 20 um (LU.b) |
-| least space beside a wide Metal1 line | 1.15 um | RULETAILM1 | RULEBUFM1 | 0.22 um (M1.e) |
-| least space beside a wide Metal2, Metal3, Metal5 line | 0.90, 1.40, 1.00 um | RULETAILMN | RULEBUFMN | 0.24 um (Mn.e) |
-| least space beside a Metal5 line wider than 10 um | 1.40 um | RULETAILM5F | RULEBUFM5F | 0.6 um (M5.f) |
-| least space beside a wide Metal4 or TopMetal2 line | none within 2.4 and 50 um | RULETAILTOP | RULEBUFTOP | 0.24, 5 um |
+| farthest point of an N+ area outside a well from a substrate tie | 12.43 um | 2.10 um | 2.10 um | 20 um (LU.b) |
+| least space beside a wide Metal1 line | 1.15 um | 0.76 um | 1.00 um | 0.22 um (M1.e) |
+| least space beside a wide Metal2, Metal3, Metal5 line | 0.90, 1.40, 1.00 um | 1.22, 1.60, 1.30 um | 1.22 um, none within 2.4 um, 0.40 um | 0.24 um (Mn.e) |
+| least space beside a Metal5 line wider than 10 um | 1.40 um | 3.00 um | no such line | 0.6 um (M5.f) |
+| least space beside a wide Metal4 or TopMetal2 line | none within 2.4 and 50 um | none within 2.4 and 50 um | none within 2.4 um, no TopMetal2 | 0.24, 5 um |
 
 The rule figures come from `make rules` (layout/rules.py), which CI runs, because the kit's deck
 misses these two checks (signoff/pending, rows with reason tool:).
