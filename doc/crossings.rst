@@ -123,10 +123,11 @@ Results
 -------
 
 The table below is written by crossings/run.py from its last run (``make crossings`` with
-CROSSING_JOBS=5, on the extracted core and the schematics of the other blocks, with the always-on
-DAC unit of 6 npn and the startup bench's 20 ps noise step), with the command of each run. Every row was met at every crossing. The thinnest margins were the prescaler drive in low
-mode at ss, 1.35 V, 85 C with iref 5 % low, and the low-mode tail-noise suppression at the slow and
-hot crossings. The least figure of each row over the crossings:
+CROSSING_JOBS=5 to 8, on the extracted core, tail and buffer and the schematics of the other
+blocks, with the detector on the tank and vdd_d at 1.08 V for ss, 1.2 V for tt and 1.32 V for ff),
+with the command of each run. reg_switch, about 20 CPU-minutes a run, ran at the four hot
+crossings only (signoff/pending, regulated_corners). The least figure of each row over the
+crossings:
 
 .. list-table::
    :header-rows: 1
@@ -135,48 +136,173 @@ hot crossings. The least figure of each row over the crossings:
      - Limit
      - Least favourable figure
      - Where
-   * - core_band_high
-     - 2.53 GHz min
-     - 2.587 GHz
-     - ss_1v35_hot
-   * - vce_peak
-     - 1.45 V max
-     - 0.977 V
-     - ss_1v65_cold, iref +5 %
-   * - vbc_peak
-     - 0.5 V max
-     - 0.466 V
-     - ff_1v65_cold, iref +5 %
-   * - tail_vce
-     - 0.3 V min
-     - 0.321 V
-     - ss_1v35_cold, iref +5 %
+   * - startup
+     - 300 ns max
+     - 139.7 ns
+     - ss_1v35_hot iref -5 %
    * - tail_noise_high
      - 12 dB min
-     - 13.80 dB
+     - 13.11 dB
      - ss_1v35_hot
    * - tail_noise_low
      - 8 dB min
-     - 9.62 dB
+     - 8.319 dB
      - ss_1v35_hot
-   * - startup
-     - 300 ns max
-     - 167.6 ns
-     - ss_1v35_hot, iref -5 %
+   * - vce_peak
+     - 1.45 V max
+     - 0.9785 V
+     - ss_1v65_cold iref +5 %
+   * - vbc_peak
+     - 0.5 V max
+     - 0.4718 V
+     - ff_1v65_cold iref +5 %
+   * - function_typ
+     - 300 mVpp min
+     - 292.7 mVpp
+     - ss_1v35_hot iref -5 %
    * - function
      - 300 mVpp min
-     - 304.2 mVpp
-     - ss_1v35_hot, iref -5 %
+     - 292.7 mVpp
+     - ss_1v35_hot iref -5 %
+   * - t_reswitch
+     - 400 ns max
+     - 253.5 ns
+     - ss_1v35_hot iref -5 %
+   * - t_reswitch_band
+     - 400 ns max
+     - 266 ns
+     - ss_1v35_hot iref -5 %
+   * - switch_changes
+     - 0  max
+     - 0
+     - ss_1v65_hot iref -5 %
+   * - band_switch_changes
+     - 0  max
+     - 0
+     - ss_1v65_hot iref -5 %
+   * - idd_reg_high
+     - 7.5 mA max
+     - 3.794 mA
+     - ss_1v35_hot iref -5 %
+   * - idd_reg_low
+     - 3.2 mA max
+     - 3.025 mA
+     - ss_1v35_hot iref -5 %
+   * - t_ready_slow_hot_iref_low
+     - 400 ns max
+     - 312.3 ns
+     - ss_1v35_cold iref -5 % temp=85
+   * - wake_changes_slow_hot_iref_low
+     - 0  max
+     - 0
+     - ff_passives_wcs iref -5 % temp=85
+   * - wake_ready_rises_slow_hot_iref_low
+     - 1  max
+     - 1
+     - ff_passives_wcs iref -5 % temp=85
+   * - t_ready
+     - 400 ns max
+     - 312.3 ns
+     - ss_1v35_hot iref -5 %
+   * - wake_changes
+     - 0  max
+     - 0
+     - ss_1v65_hot iref -5 %
+   * - wake_ready_rises
+     - 1  max
+     - 1
+     - ss_1v65_hot iref -5 %
+   * - switch_ready_rises
+     - 1  max
+     - 1
+     - ss_1v65_hot iref -5 %
+   * - band_ready_rises
+     - 1  max
+     - 1
+     - ss_1v65_hot iref -5 %
+   * - vbc_fast_cold_iref_high
+     - 0.5 V max
+     - 0.4718 V
+     - ff_1v65_cold iref +5 % temp=-20
+   * - startup_slow_hot_iref_low
+     - 300 ns max
+     - 139.7 ns
+     - ss_1v35_hot iref -5 % temp=85
+   * - tail_vce
+     - 0.3 V min
+     - 0.3217 V
+     - ss_1v35_cold iref +5 %
+   * - det_load_r
+     - 45 kOhm min
+     - 1748 kOhm
+     - ss_1v65_hot
+   * - det_load_c
+     - 15 fF max
+     - 2.633 fF
+     - ff_passives_wcs
+   * - det_current
+     - 60 uA max
+     - 48.22 uA
+     - ff_1v65_hot
+   * - cmp_current
+     - 30 uA max
+     - 25.71 uA
+     - ff_1v65_hot
+   * - cmp_decisions
+     - 0  max
+     - 0
+     - ff_passives_wcs
+   * - cmp_delay
+     - 12 ns max
+     - 6.403 ns
+     - ss_1v35_cold
+   * - det_settle
+     - 10 ns max
+     - 10.9 ns
+     - ff_passives_wcs
+   * - th_high_below_weakest
+     - 334 mV max
+     - 335.5 mV
+     - ff_passives_wcs
+   * - th_low_below_weakest
+     - 245 mV max
+     - 241.8 mV
+     - ff_passives_wcs
+   * - shift_up
+     - 2 ns max
+     - 1.417 ns
+     - ss_1v35_hot
+   * - shift_down
+     - 2 ns max
+     - 1.207 ns
+     - ss_1v65_cold
+   * - shift_static_up
+     - 1 uA max
+     - 0.1911 uA
+     - ss_1v65_hot
+   * - shift_static_down
+     - 1 uA max
+     - 0.000231 uA
+     - ff_1v35_hot
+   * - core_band_high
+     - 2.53 GHz min
+     - 2.623 GHz
+     - ss_1v35_hot
 
-The low-mode drive into the prescaler input at ss, 1.35 V, 85 C with iref 5 % low is met by 4 mV
-only, and the least tail V_CE at ss, 1.35 V, -20 C with iref 5 % high by 21 mV. At nominal iref
-the three corners of CI give more (README), but these crossings have little room left.
+Three cases miss, and signoff/pending lists them. The low-mode prescaler drive at ss, 1.35 V,
+85 C with iref 5 % low is 292.7 mVpp against 300; it was 304 mVpp before the detector was attached
+to the tank and the tail and the buffer were drawn (DR24). The regulated targets lie further apart
+over the crossings than over the corners (doc/failures.rst, Targets at the crossings): the low
+target reaches 247.9 mV at ss, 1.35 V, 85 C against 245 mV (from the log of a run that gave no
+figure, because its high threshold lay beyond the ramp), and the high target 334.5 mV at ss,
+1.65 V, 85 C and 335.5 mV at ff with wcs passives against 334 mV, where det_settle is 10.9 ns
+against 10 ns. At four crossings a threshold lies outside the detector bench's ramps and the run
+gave no figure. The regulated wake and switch rows were met wherever they ran.
 
 The stress bench also ran once with 10 mismatch samples at the fast-cold crossing with iref 5 %
 high (``signoff sim signoff/vco.toml stress --corner fast --at temp=-20 --at iref_scale=1.05
---samples 10 -j 3 --out build/mismatch_fast_cold``, 2026-12-24, extracted core, DAC unit of 6 npn).
-The worst sample (sample 9) gave a peak forward V_BC of 0.483 V against 0.5 V, and the samples
-spread from 0.459 to 0.483 V (sigma 7 mV). Without mismatch the same point gave 0.466 V. With the
-earlier unit of 7 npn the same run gave 0.458 V at worst.
+--samples 10 -j 3 --out build/mismatch_fast_cold``, 2026-12-24, extracted core, DAC unit of 6 npn,
+before the tail and the buffer were drawn). The worst sample (sample 9) gave a peak forward V_BC of
+0.483 V against 0.5 V, and the samples spread from 0.459 to 0.483 V (sigma 7 mV).
 
 .. include:: crossings_results.rst

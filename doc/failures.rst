@@ -292,6 +292,15 @@ Threshold error with mismatch
    about 10 ns now, so the bias also needs a start-up boost. Not done in this pass
    (signoff/pending).
 
+Targets at the crossings
+   ``make crossings`` put the thresholds further apart than the three corners do, because they fall
+   with cold and rise with heat: the low target at 188 mV at ff, 1.35 V, -20 C, and at 248 mV at
+   ss, 1.35 V, 85 C, against 245 mV (th_low_below_weakest); the high target at 334.5 mV at ss,
+   1.65 V, 85 C and 335.5 mV at ff with wcs passives, against 334 mV. The detector bench's ramps,
+   which were narrowed to the corners' spread to save CI time, then miss a threshold at four
+   crossings, so those runs give no figure. det_settle took 10.9 ns at ff with wcs passives against
+   10. Not yet mended and no attempt recorded (signoff/pending, detector_crossings).
+
 Operating point of the detector bench at slow
    At ss, 1.35 V, -20 C, ngspice found no operating point for the detector and comparator: gmin and
    source stepping both failed. The regulated decks and the detector bench set rshunt = 1 TOhm,

@@ -130,8 +130,10 @@ carrier. The model bench evaluates phase noise at band 0 and vtune 1.1 V, band 4
 band 7 and 0.2 V; band 0 is the worst in both modes at every corner. At the crossings
 (doc/crossings.rst) the low-mode prescaler drive at ss, 1.35 V, 85 C with iref 5 % low is 292.7 mVpp
 against 300 with the detector on the tank and the drawn tail and buffer, which is listed in
-signoff/pending, and the regulated benches have run at every crossing except reg_switch, which has
-run at the four hot ones.
+signoff/pending. The targets spread wider over the crossings than over the corners, so the low
+target at ss, 1.35 V, 85 C and the high target at two other crossings lie up to 3 mV above their
+rows' bounds, also listed there. The regulated benches have run at every crossing except
+reg_switch, which has run at the four hot ones.
 
 The always-on unit sets the ratio of code 7 to code 2 at 2.42, so that V_BC at the fast-cold
 crossing with iref 5 % high and low-mode start-up at the slow-hot crossing with iref 5 % low both
