@@ -212,25 +212,25 @@ of bands 0, 4 and 7), beside the fixed codes:
      - Phase noise (dBc/Hz)
    * - tt
      - 3
-     - PNTT_LOW_I
-     - PNTT_LOW_PN
+     - 1.43 mA
+     - -112.3
      - 5
-     - PNTT_HIGH_I
-     - PNTT_HIGH_PN
+     - 2.06 mA
+     - -115.8
    * - slow
      - 4
-     - PNSLOW_LOW_I
-     - PNSLOW_LOW_PN
+     - 1.77 mA
+     - -115.5
      - 6
-     - PNSLOW_HIGH_I
-     - PNSLOW_HIGH_PN
+     - 2.41 mA
+     - -118.2
    * - fast
      - 3
-     - PNFAST_LOW_I
-     - PNFAST_LOW_PN
+     - 1.42 mA
+     - -110.9
      - 5
-     - PNFAST_HIGH_I
-     - PNFAST_HIGH_PN
+     - 2.03 mA
+     - -114.6
    * - ss, 1.35 V, 85 C, iref -5 %
      - 5
      - (window top)
@@ -239,7 +239,7 @@ of bands 0, 4 and 7), beside the fixed codes:
      -
      -
 
-The fixed modes hold code 2 (low) and code 7 (high): PNFIXED. PRICE
+The fixed modes hold code 2 (low) and code 7 (high): tt -109.7 and -117.9 dBc/Hz at 1.11 and 2.69 mA, slow -111.1 and -119.2 dBc/Hz at 1.13 and 2.73 mA, fast -108.2 and -116.8 dBc/Hz at 1.11 and 2.65 mA (codes 2 and 7). At tt the high target holds code 5, 2.1 dB of phase noise above fixed code 7, and the low target holds code 3, with 2.6 dB less phase noise than fixed code 2 for 0.32 mA more. At fast the high target saves 0.61 mA of core current against code 7.
 
 .. list-table::
    :header-rows: 1
