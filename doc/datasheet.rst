@@ -179,7 +179,7 @@ alive floor keeps code 7 with ready low.
      - 291.1 mV
 
 The thresholds are the swing at the comparator's first passing decision on a ramp of the swing of
-4.5 to 6.8 mV a clock period (detector bench, schematic), so each reads up to one ramp step above
+4.5 to 6.8 mV a clock period (detector bench on the schematics, .ci/run of 2026-12-25), so each reads up to one ramp step above
 the threshold itself. As designed, the low and high targets lie at 210 and 293 mV of swing at tt,
 the midpoints between the last failing and the first passing compare of the mismatch bench's finer
 ramps. The thresholds are drops of the replica current through rppd, which is 10 % high at wcs, so
@@ -865,8 +865,8 @@ beside a wide line is 0.90 um on Metal2 (0.24 um required).
 The 12 working npn13G2 stand in the middle two rows of a four-row array of 32 between 20 dummies,
 with the ballast, the 8 pF bypass, the pad and the 5 pF decoupling beside it, and the RID
 inductor's terminals le and vss on TopMetal2. The drawn tail's capacitance at the emitter and the
-base moves the RID resonance down. The tail bench (signoff/tail_rid.toml) prints the frequency of
-the least tail noise, the mean of bands 0 and 7:
+base moves the RID resonance down. The tail bench (signoff/tail_rid.toml, .ci/run of 2026-12-25 for
+the extracted tail) prints the frequency of the least tail noise, the mean of bands 0 and 7:
 
 .. list-table::
    :header-rows: 1

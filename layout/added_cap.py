@@ -6,7 +6,7 @@ from collections import defaultdict
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
-from extract import ExtractError, logical_lines, net, number  # noqa: E402
+from extract import ExtractError, logical_lines, net, number, print_added  # noqa: E402
 
 
 def added(text, nets):
@@ -44,10 +44,7 @@ def main():
     except (ExtractError, OSError) as error:
         print(f"added_cap: {error}", file=sys.stderr)
         return 1
-    for name in options.nets:
-        parts = ", ".join(f"{other} {farads * 1e15:.2f}" for other, farads in
-                          sorted(found[name].items(), key=lambda item: -item[1]))
-        print(f"added on {name}: {sum(found[name].values()) * 1e15:.2f} fF ({parts})")
+    print_added(found, options.nets)
     return 0
 
 

@@ -11,26 +11,11 @@ foreach cell {npn_nx1 npn_nx10 cmim_3p1 rppd_38p6 rppd_w2_4p36} {
     gds read $pcells/$cell.gds
 }
 load cml_buf
-
-# drawing helpers
-proc r {layer x1 y1 x2 y2} {
-    box values [expr {min($x1, $x2)}] [expr {min($y1, $y2)}] \
-        [expr {max($x1, $x2)}] [expr {max($y1, $y2)}]
-    paint $layer
-}
+source $root/layout/draw.tcl
 
 # the same shape on one side of the centre line, sign -1 for the left and 1 for the right
 proc rs {layer sign x1 y1 x2 y2} {
     r $layer [expr {$sign * $x1}] $y1 [expr {$sign * $x2}] $y2
-}
-
-proc place {cell x y {orient ""}} {
-    box values $x $y $x $y
-    if {$orient eq ""} {
-        getcell $cell child 0 0 parent $x $y
-    } else {
-        getcell $cell $orient child 0 0 parent $x $y
-    }
 }
 
 # left instance at x, right instance mirrored about the centre line
@@ -47,25 +32,8 @@ proc stack {x y from to {side 0.6}} {
     }
 }
 
-proc tie {x1 y1 x2 y2} {
-    box values $x1 $y1 $x2 $y2
-    sg13g2::subconn_draw
-}
-
-# labelled metal; the schematic's ports become ports in its order
+# ports in the schematic's order
 set port_order {vcc vss inp inn outp outn bbias}
-proc pin {name layer x1 y1 x2 y2} {
-    global port_order
-    r $layer $x1 $y1 $x2 $y2
-    box values [expr {min($x1, $x2)}] [expr {min($y1, $y2)}] \
-        [expr {max($x1, $x2)}] [expr {max($y1, $y2)}]
-    label $name c $layer
-    set index [lsearch $port_order $name]
-    if {$index >= 0} {
-        port make [expr {$index + 1}]
-    }
-}
-
 # npn contact pads: the collector bar is grown up and the base bar down to a via row on Metal2
 proc npn_pads {x1 x2 y} {
     r m1 [expr {$x1 + 0.05}] [expr {$y + 1.02}] [expr {$x2 - 0.05}] [expr {$y + 2.6}]

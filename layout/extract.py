@@ -283,6 +283,14 @@ def rebuild(magic_text, schematic_text, inside=None, cell=CELL, reported=TANK):
     return "\n".join(out), added, len(wired), len(capacitors) - len(wired), removed
 
 
+def print_added(added, nets):
+    """One line a net: its added capacitance and the share to each other net, largest first."""
+    for side in nets:
+        parts = ", ".join(f"{other} {farads * 1e15:.2f}" for other, farads in
+                          sorted(added[side].items(), key=lambda item: -item[1]))
+        print(f"added on {side}: {sum(added[side].values()) * 1e15:.2f} fF ({parts})")
+
+
 def run_magic(gds, folder, cell=CELL):
     """Magic's flat netlist of the GDS, with the labels of the cells below the top dropped."""
     import klayout.db as db
@@ -349,11 +357,7 @@ def main():
     print(f"{out}: {kept} wiring capacitors kept, {dropped} to floating nodes or of zero value dropped")
     if inside is not None:
         print(f"inside the varicap footprints, held by the kit's model: {removed * 1e15:.2f} fF taken off")
-    for side in options.nets:
-        total = sum(added[side].values())
-        parts = ", ".join(f"{other} {farads * 1e15:.2f}" for other, farads in
-                          sorted(added[side].items(), key=lambda item: -item[1]))
-        print(f"added on {side}: {total * 1e15:.2f} fF ({parts})")
+    print_added(added, options.nets)
     return 0
 
 

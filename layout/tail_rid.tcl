@@ -11,18 +11,7 @@ foreach cell {npn_nx5 cmim_73p0 cmim_57p7 cmim_9p0 rppd_ballast rppd_filter} {
     gds read $pcells/$cell.gds
 }
 load tail_rid
-
-# drawing helpers
-proc r {layer x1 y1 x2 y2} {
-    box values [expr {min($x1, $x2)}] [expr {min($y1, $y2)}] \
-        [expr {max($x1, $x2)}] [expr {max($y1, $y2)}]
-    paint $layer
-}
-
-proc place {cell x y} {
-    box values $x $y $x $y
-    getcell $cell child 0 0 parent $x $y
-}
+source $root/layout/draw.tcl
 
 # via stack centred on x y from metal level "from" up to "to" (6 is TopMetal1, 7 TopMetal2)
 proc stack {x y from to {side 1.0}} {
@@ -32,24 +21,8 @@ proc stack {x y from to {side 1.0}} {
     }
 }
 
-proc tie {x1 y1 x2 y2} {
-    box values $x1 $y1 $x2 $y2
-    sg13g2::subconn_draw
-}
-
-# labelled metal; the schematic's ports become ports in its order
+# ports in the schematic's order
 set port_order {c le tbias vss}
-proc pin {name layer x1 y1 x2 y2} {
-    global port_order
-    r $layer $x1 $y1 $x2 $y2
-    box values $x1 $y1 $x2 $y2
-    label $name c $layer
-    set index [lsearch $port_order $name]
-    if {$index >= 0} {
-        port make [expr {$index + 1}]
-    }
-}
-
 # capacitors: bypass in the middle, pad on its right, decoupling on its left
 place cmim_73p0 -36.5 0
 place cmim_9p0 38.5 64

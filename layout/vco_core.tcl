@@ -16,22 +16,7 @@ foreach cell [list npn_nx2 cmim_16p3 cmim_6p0 cmim_36p5 cmim_18p0 cmim_13p0 \
     gds read $pcells/$cell.gds
 }
 load vco_core
-
-# drawing helpers
-proc r {layer x1 y1 x2 y2} {
-    box values [expr {min($x1, $x2)}] [expr {min($y1, $y2)}] \
-        [expr {max($x1, $x2)}] [expr {max($y1, $y2)}]
-    paint $layer
-}
-
-proc place {cell x y {orient ""}} {
-    box values $x $y $x $y
-    if {$orient eq ""} {
-        getcell $cell child 0 0 parent $x $y
-    } else {
-        getcell $cell $orient child 0 0 parent $x $y
-    }
-}
+source $root/layout/draw.tcl
 
 # via stack centred on x y from metal level "from" up to "to" (6 is TopMetal1)
 proc stack {x y from to {side 0.6}} {
@@ -52,24 +37,8 @@ proc mos {kind name x y params} {
     select clear
 }
 
-proc tie {x1 y1 x2 y2} {
-    box values $x1 $y1 $x2 $y2
-    sg13g2::subconn_draw
-}
-
-# labelled metal; the schematic's ports become ports in its order
+# ports in the schematic's order
 set port_order {vcc vss cp cn e vtune band0 band1 band2}
-proc pin {name layer x1 y1 x2 y2} {
-    global port_order
-    r $layer $x1 $y1 $x2 $y2
-    box values $x1 $y1 $x2 $y2
-    label $name c $layer
-    set index [lsearch $port_order $name]
-    if {$index >= 0} {
-        port make [expr {$index + 1}]
-    }
-}
-
 # band bank: seven units, bit 2 and bit 1 units interleaved about unit 0
 set unit_order {3 1 4 0 5 2 6}
 set unit_bit {0 1 1 2 2 2 2}

@@ -190,7 +190,8 @@ The ballast lies under the array and the 73 um bypass cap under it, both on the 
 the pad on the bypass cap's right and the 5 pF decoupling cap on its left. The RID inductor lands
 on the le and vss pads on TopMetal2 at the bottom edge. The drawn tail's own capacitance at the
 emitter and the base moves the 2f0 resonance down; the tail bench prints the frequency of the
-tail noise's least value (high_f_null_ghz, the mean of bands 0 and 7):
+tail noise's least value (high_f_null_ghz, the mean of bands 0 and 7), here from the .ci/run of
+2026-12-25 for the extracted tail:
 
 | Corner | Null, schematic | Null, extracted | Shift | tail_rid_noise_high, extracted (12 dB min) |
 |---|---|---|---|---|
@@ -265,7 +266,7 @@ The plots need matplotlib, which requirements.txt installs.
 | spice/ | the top level (vco.spice with its two views), the blocks and wiring (vco_blocks.spice), the controller's co-simulation wrapper (amp_ctrl.spice) and the lumped inductor models (inductors.lib) |
 | rtl/ | the controller (amp_ctrl.sv) and its co-simulation shell |
 | logic/, flow/ | the controller's self-checking bench and reset test, and the stock OpenROAD flow script |
-| layout/ | the core's Magic script, the PCell writer, the own extraction, the rule measurement and the picture script |
+| layout/ | the blocks' Magic scripts with their shared drawing helpers (draw.tcl), the PCell writer, the core's own extraction, the capacitance and rule measurements and the picture script |
 | benches/ | ngspice decks, bench fixtures and the measurement scripts run after the decks |
 | model/ | the phase-noise model (equations.py), its block decks, the command bench `model` and the code sweep |
 | sweeps/, plots/ | the decks and runner of the datasheet sweeps, and one plot script a figure |
