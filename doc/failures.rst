@@ -301,6 +301,17 @@ Targets at the crossings
    crossings, so those runs give no figure. det_settle took 10.9 ns at ff with wcs passives against
    10. Not yet mended and no attempt recorded (signoff/pending, detector_crossings).
 
+Benches that named the tail's devices
+   Once the whole macro simulated the drawn tail, tail_noise gave no figure at any corner: its check
+   that rppd makes noise read the ballast's and the filter's contributions by their schematic
+   names, which the extraction renumbers. It now checks a lone rppd of the ballast's size, as the
+   tail bench does.
+
+Crossing runs without the controller's supply
+   The first ``make crossings`` with the regulated benches failed every detector, levels, reg_wake
+   and reg_switch run, because the crossing corners that crossings/run.py writes carried no vdd_d.
+   They now take 1.08, 1.2 or 1.32 V with the process, as the corners of CI do.
+
 Operating point of the detector bench at slow
    At ss, 1.35 V, -20 C, ngspice found no operating point for the detector and comparator: gmin and
    source stepping both failed. The regulated decks and the detector bench set rshunt = 1 TOhm,
