@@ -48,7 +48,10 @@ Ports
      - CMOS to vcc
      - 1 runs the VCO; 0 stops the core, the buffer and the DAC branches, while the iref diode stays
        biased, and resets the controller at once to code 7 with ready low. en must be low while
-       vdd_d comes up, because the controller's flops come up unknown
+       vdd_d comes up, because the controller's flops come up unknown. It must also stay low while
+       vcc comes up and until iref has been sourced into the powered macro long enough for the iref
+       filter (4 x 10 pF) to settle. The start-up time and the junction stress are specified from
+       an en edge after that
    * - reg
      - in
      - CMOS to vdd_d
@@ -81,7 +84,9 @@ Ports
    * - iref
      - in
      - 25 uA plus or minus 5 %, sourced into the pin
-     - bias reference from the radio's power management
+     - bias reference from the radio's power management, sourced only while vcc is up, because on
+       its own it charges the iref filter above its operating level and the first wake then runs
+       at excess DAC current
    * - outp, outn
      - out
      - CML, about vcc - 0.15 V

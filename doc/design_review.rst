@@ -296,6 +296,12 @@ test that covers it.
        first 2 to 5 ns, and the datasheet's pin table states that en is low while vdd_d comes up.
      - logic/amp_ctrl_reset_tb.sv; reg_wake and reg_switch print clock_to_code_ns, the pin's
        clock edge to the code at the controller's output buffer.
+   * - DR29
+     - iref sourced before vcc, or en rising with vcc, overcharges the iref filter, so start-up
+       and V_BC miss.
+     - moderate
+     - The datasheet's en and iref rows give the power-up order.
+     - No bench ramps vcc. Every bench starts from the DC point.
 
 Status
 ------
