@@ -3,8 +3,9 @@ Design failures
 
 Each entry gives what failed, its cause and its fix. Figures come from runs of the schematic
 netlists, or of the extracted core where the entry names the drawn core: the signoff benches where a
-bench is named, otherwise block decks run outside signoff with the kit's corner models. No row of the specification is missed in the last signoff run, so no row
-has recorded attempts.
+bench is named, otherwise block decks run outside signoff with the kit's corner models. Rows
+th_error_low and th_error_high are missed in the last signoff run after three recorded attempts
+(Threshold error with mismatch). No other row of the specification is missed there.
 
 Core and tank
 -------------
@@ -269,12 +270,13 @@ Comparator delay at slow
       (cmp_delay 4.3 ns at tt, 3.7 ns at fast, 7.1 ns at ss, 1.35 V, 85 C with iref 5 % low).
 
 Threshold error with mismatch
-   The mismatch bench (det_match, 10 samples at tt) put the low or the high target more than a
-   quarter of a code step (13 mV of swing) from the target as designed in four samples of ten,
-   and 0.02 to 0.23 step in the others. A DC run of the detector alone at zero swing, with the same
-   samples, gave the offset of vdet against the thresholds a spread of 5.2 mV (one standard
-   deviation), about 0.26 step once referred to the swing through the detector's gain of 0.38,
-   while the comparator's share was not separated. Three changes were tried in that DC run:
+   The mismatch bench (det_match, 10 samples at tt, rows th_error_low and th_error_high) put the low
+   or the high target more than a quarter of a code step (13 mV of swing) from the target as
+   designed in four samples of ten, and 0.02 to 0.23 step in the others. A DC run of the detector
+   alone at zero swing, with the same samples, gave the offset of vdet against the thresholds a
+   spread of 5.2 mV (one standard deviation), about 0.26 step once referred to the swing through the
+   detector's gain of 0.38, while the comparator's share was not separated. Three changes were tried
+   in that DC run:
 
    1. Sinks MD and MR of 24 um x 4 um in place of 12 um x 2 um (four times the area at the same
       W/L): 3.5 mV. Their current mismatch acts through the 0.4 V level shift, so 1 % of it is
@@ -289,8 +291,8 @@ Threshold error with mismatch
    asks for four follower and replica instances a device (half the spread, and four times the
    2.3 fF on the tank, inside its 15 fF) and sinks of at least sixteen times the area. By estimate
    their gate, about 1 pF, would take the 6.25 uA bias some 100 ns to charge at wake-up, against
-   about 10 ns now, so the bias also needs a start-up boost. Not done in this pass
-   (signoff/pending).
+   about 10 ns now, so the bias also needs a start-up boost. That redesign is not built, so both
+   rows stay missed after the three attempts (signoff/pending).
 
 Targets at the crossings
    ``make crossings`` put the thresholds further apart than the three corners do, because they fall
